@@ -1,0 +1,35 @@
+MATCID CCO pair: centre frequency and P-N mismatch
+.include ../spice/dac.spice
+
+.param icm=12u
+
+vvdd vdd 0 {vdd}
+vvddd vddd 0 {vddd}
+iiref iref 0 10u
+xbias vdd 0 iref vbc vbn vbs vbln vblp vbhn vbhp bias
+xcco vdd 0 iref vbc vbn vbs inp inn ringp ringn outp outn cco_pair
+
+* dac at mid code: side a to ringp, side b to ringn
+xdac vdd vddd 0 iref vbc 0 0 0 0 0 vddd vddd vddd vddd vddd 0 0 0 0 0 vddd vddd vddd vddd vddd ringp ringn dac
+xrp vddd 0 outp ckp ring_restore
+xrn vddd 0 outn ckn ring_restore
+xpfd vddd 0 ckp ckn up dn pfd
+
+* photodiodes
+ipdp inp 0 {icm}
+cpdp inp 0 5p
+rpdp inp 0 100meg
+ipdn inn 0 {icm}
+cpdn inn 0 5p
+rpdn inn 0 100meg
+
+.ic v(xcco.p2)=0 v(xcco.n2)=0
+.option method=gear
+.control
+save v(ckp) v(ckn)
+tran 20p 350n
+set wr_singlescale
+set wr_vecnames
+wrdata cco.dat v(ckp) v(ckn)
+.endc
+.end

@@ -1,0 +1,75 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by readers who had no part in it and worked only from the
+specification and the plan. They worked concrete cases through it with arithmetic and small idealised loop
+models, and ran no SPICE. Each finding below has the case that failed, its severity, what was changed and the run
+that covers it. A second reading of the plan added cases S1 and S2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At a loop gain of 1.1 the code-step ripple alone spans about ±0.7 cycle of CCO phase, so every idealised
+       −3 dBFS run slipped (22 to 41 dB SNDR) for DAC units of 8 to 20 uA, SRO spans up to 0.33 fs and zero delay.
+     - serious
+     - None in the circuit: the tri-state PFD and the SRO range are fixed by the specification. The row is kept
+       and run as written, with the gain carried by Kcco alone, and the model prints its lost edges.
+     - sndr_gain_high on the model, with three recorded attempts. Pending: the model is not built yet.
+   * - R2
+     - Counting CCO edges from the step misreads the PFD state at the step: DN asserted at the step followed by UP
+       pulses reads as two slips, and a real P slip with UP asserted is missed.
+     - serious
+     - A slip is a rising edge of CCO P while UP is already asserted, or of CCO N while DN is.
+     - tests/test_slips.py: DN asserted then UP pulses, its mirror, one real slip on each side, a garbled trace.
+   * - R3
+     - The input cascode's source pole C_pd/gm moves with the signal outside the loop. At 20 uA standing current
+       and −3 dBFS, HD3 was −57 to −60 dBc for tones whose third harmonic lands in band.
+     - serious
+     - 30 uA standing current in each input cascode (18 uA sink). The model will carry the input stage's gm(I),
+       and the SNDR tone sits at 596 kHz so that HD3 falls in band.
+     - Input-stage HD3 bench (make hd3). The model rows are pending.
+   * - R4
+     - The loop-delay budget counted only sampler to DAC, and an SRO ring node at 10 to 20 uA settles in 1.9 to
+       5.8 ns, so the SRO could not follow 5 ns UP pulses.
+     - serious
+     - Each SRO stage has its own starving devices, with a second switched set for fH − fL, so no shared node
+       slews. The whole loop, CCO edge to DAC current, is held to 0.3 Ts.
+     - SRO duty-linearity bench (make sro-linearity) and whole-loop delay bench (make delay).
+   * - R5
+     - Kcco and fH − fL both scale as 1/(C·V), so g moves with the square of the ring speed; a 13% faster ring
+       gives g = 0.89, where ±90% steps slip in 13 to 47 of 400 idealised runs.
+     - serious
+     - Design target 0.55 to 0.75 at every corner. The loop-gain bench runs at all five corners.
+     - loop_gain row (loopgain bench) and slips_corners row; model slip counts are pending with the model.
+   * - R6
+     - The plan's ring phase noise was below the limit of an ideal ring: at 55 uA and 0.55 V one ring gives
+       3.5 pA/rtHz at 85 C, so the pair gives at least 4.9.
+     - serious
+     - The noise row carries tails and DAC as the specification defines it, and the noise bench also prints an
+       ideal-ring estimate for the pair from the ring's own current, swing, frequency and gain.
+     - noise bench (ring_1mhz); the second SNDR figure is pending with the model.
+   * - R7
+     - With the ports as named, more current on inp slows CCO P, DN pulses and cB rises, so d = cA − cB has the
+       sign of positive feedback.
+     - moderate
+     - The sign chain is fixed: d = cB − cA, side A steers to ringn on da = 1, side B to ringp on db = 1.
+     - Open-loop polarity bench (make polarity); tests/test_codes.py with signed codes.
+   * - R8
+     - The mean of 64 integer codes moves in steps of 0.625% FS, and its error is the change of CCO phase across
+       the window, up to 1.25% FS at g = 0.45.
+     - moderate
+     - A DC-error budget; the agreement bench will correct each mean by the CCO phase change across its window.
+     - tests/test_codes.py (phase-corrected mean). The agreement bench is pending.
+   * - R9
+     - At 90% of full scale the mean phase is 0.45 cycle and the ripple up to ±0.56, against a PFD range of
+       0.97 cycle.
+     - moderate
+     - The DAC unit stays at 8 uA; the margin is held by the loop delay (R4) and the gain spread (R5).
+     - slips_typical and slips_corners rows on transistors.

@@ -1,0 +1,44 @@
+"""Centre frequency and P-N mismatch of the CCO pair from the cco bench's waveforms."""
+
+import os
+import sys
+from pathlib import Path
+
+from matcid import MeasureError
+from matcid.frequency import frequency
+from matcid.waves import read_wrdata
+
+FS = 160e6
+WINDOW = (150e-9, 350e-9)
+
+
+def pair_figures(f_p, f_n, fs=FS):
+    """center_fs is the pair's mean over fs; mismatch_pct is 100 (fP - fN) / mean, signed."""
+    if f_p <= 0 or f_n <= 0:
+        raise MeasureError(f"a ring does not run (fP {f_p:.4g} Hz, fN {f_n:.4g} Hz)")
+    mean = (f_p + f_n) / 2
+    return {"center_fs": mean / fs, "mismatch_pct": 100 * (f_p - f_n) / mean}
+
+
+def measure(folder, vddd):
+    waves = read_wrdata(Path(folder) / "cco.dat")
+    level = vddd / 2
+    f_p, f_n = (frequency(waves.time, waves[name], level, 0.1 * level, *WINDOW, 10) for name in ("ckp", "ckn"))
+    figures = pair_figures(f_p, f_n)
+    figures["fp_mhz"], figures["fn_mhz"] = f_p / 1e6, f_n / 1e6
+    return figures
+
+
+def main():
+    try:
+        figures = measure(os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDDD"]))
+    except (KeyError, ValueError, OSError) as error:
+        print(f"cco_post: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
