@@ -5,15 +5,9 @@ vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 vmid mid 0 {vdd/2}
 
-* bias stand-in
-iln vdd vbln 2.4u
-xmln vbln vbln 0 0 sg13_lv_nmos w=1.2u l=2u
-ilp vblp 0 2.4u
-xmlp vblp vblp vdd vdd sg13_lv_pmos w=2.4u l=2u
-ihn vdd vbhn 2.9u
-xmhn vbhn vbhn 0 0 sg13_lv_nmos w=1.2u l=2u
-ihp vbhp 0 2.9u
-xmhp vbhp vbhp vdd vdd sg13_lv_pmos w=2.4u l=2u
+* bias from the 10 uA reference
+iiref iref 0 10u
+xbias vdd 0 iref vbc vbn vbs vbln vblp vbhn vbhp bias
 
 * sw drivers, low then high
 vstep step 0 pwl(0 {vddd} {tswitch} {vddd} {tswitch+50p} 0)
@@ -53,7 +47,6 @@ xlb4 phb4 vddd phload
 save v(pha0) v(phb0) v(mid) i(vsa) i(vsb)
 tran 50p 1.6u
 let vm = v(mid)[0]
-let ts = 1.3u
 
 * ten periods from the second rising edge, sw low and then sw high
 foreach side a b

@@ -1,19 +1,13 @@
 sro mean frequency against sw duty, and switching delay
-.param duty=0.5 tdel=2.5n pw=2.45n per=5n
+.param tdel=2.5n pw=2.45n per=5n
 
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 vmid mid 0 {vdd/2}
 
-* bias stand-in
-iln vdd vbln 2.4u
-xmln vbln vbln 0 0 sg13_lv_nmos w=1.2u l=2u
-ilp vblp 0 2.4u
-xmlp vblp vblp vdd vdd sg13_lv_pmos w=2.4u l=2u
-ihn vdd vbhn 2.9u
-xmhn vbhn vbhn 0 0 sg13_lv_nmos w=1.2u l=2u
-ihp vbhp 0 2.9u
-xmhp vbhp vbhp vdd vdd sg13_lv_pmos w=2.4u l=2u
+* bias from the 10 uA reference
+iiref iref 0 10u
+xbias vdd 0 iref vbc vbn vbs vbln vblp vbhn vbhp bias
 
 * sw driver, inverting, so its input pulses low while sw is high
 vpulse pulse 0 pulse({vddd} 0 {tdel} 50p 50p {pw} {per})
@@ -45,16 +39,16 @@ save v(xs.n0) v(xs.n1) v(xs.n2) v(xs.n3) v(xs.n4) v(sw) v(mid) i(vs)
 * ring phase in cycles from the five stage outputs, whose fundamentals are 144 degrees apart
 define ringphase(a0, a1, a2, a3, a4, m) cph((a0-m) + (a1-m)*exp(j(0.8*pi)) + (a2-m)*exp(j(1.6*pi)) + (a3-m)*exp(j(2.4*pi)) + (a4-m)*exp(j(3.2*pi)))/(2*pi)
 
-* mean frequency over 200 whole pulse periods
-set duties = ( 0.1 0.3 0.5 0.7 0.9 )
+* mean frequency over 200 whole pulse periods, 200 ns to 1.2 us
+set points = ( 10 30 50 70 90 )
 set fmeans = ( )
-foreach d $duties
-alterparam duty=$d
+foreach p $points
+let width = $p*5e-11 - 50e-12
 alterparam tdel=2.5n
 alterparam per=5n
-alterparam pw={$d*5n - 50p}
+alterparam pw=$&width
 reset
-tran 50p 1.2u
+tran 50p 1.205u
 let vm = v(mid)[0]
 let phase = abs(ringphase(v(xs.n0), v(xs.n1), v(xs.n2), v(xs.n3), v(xs.n4), vm))
 meas tran p1 find phase at=200n
@@ -63,13 +57,12 @@ meas tran isupply avg i(vs) from=200n to=1.2u
 let fmean = (p2 - p1)/1u
 let fmean_mhz = fmean/1e6
 let idd_ua = isupply*1e6
-echo "duty = $d"
-echo "fmean_mhz = $&fmean_mhz"
-echo "idd_ua = $&idd_ua"
+echo "f_mhz_d$p = $&fmean_mhz"
+echo "idd_ua_d$p = $&idd_ua"
 set fmeans = ( $fmeans $&fmean )
 end
 
-* static fL and fH, and the delay to the new rate after each sw edge
+* sw low, high from 600 ns to 900 ns, then low: static fL and fH and the delay to each new rate
 alterparam tdel=600n
 alterparam pw=300n
 alterparam per=10u
@@ -80,7 +73,7 @@ let phase = abs(ringphase(v(xs.n0), v(xs.n1), v(xs.n2), v(xs.n3), v(xs.n4), vm))
 meas tran trise when v(sw)=vm rise=1
 meas tran tfall when v(sw)=vm fall=1
 
-* least-squares line over each window, centred on the window
+* least-squares line over each window, time taken from the window centre
 let u = time - 345n
 let up = u*phase
 let uu = u*u
@@ -96,18 +89,18 @@ meas tran qh avg uu from=610n to=890n
 let u = time - 1150n
 let up = u*phase
 let uu = u*u
-meas tran pl2 avg phase from=900n to=1.4u
-meas tran sl2 avg up from=900n to=1.4u
-meas tran ql2 avg uu from=900n to=1.4u
+meas tran pl2 avg phase from=910n to=1.39u
+meas tran sl2 avg up from=910n to=1.39u
+meas tran ql2 avg uu from=910n to=1.39u
 let fl = sl1/ql1
 let fh = sh/qh
 let fl2 = sl2/ql2
 let fl_mhz = fl/1e6
 let fh_mhz = fh/1e6
-let fl2_mhz = fl2/1e6
 echo "fl_mhz = $&fl_mhz"
 echo "fh_mhz = $&fh_mhz"
-echo "fl_after_mhz = $&fl2_mhz"
+
+* phase lost against an instant change of rate, over the frequency step
 let delay_rise = ((pl1 + fl*(trise - 345n)) - (ph + fh*(trise - 750n)))/(fh - fl)
 let delay_fall = ((pl2 + fl2*(tfall - 1150n)) - (ph + fh*(tfall - 750n)))/(fh - fl2)
 let switch_delay_rise_ps = delay_rise*1e12
@@ -126,10 +119,10 @@ let k = k + 1
 end
 let worst = 0
 let k = 0
-foreach d $duties
-let line = fm[0] + (fm[4] - fm[0])*($d - 0.1)/0.8
+foreach p $points
+let line = fm[0] + (fm[4] - fm[0])*($p - 10)/80
 let deviation = 100*(fm[k] - line)/(fh - fl)
-echo "deviation_pct_$d = $&deviation"
+echo "dev_pct_d$p = $&deviation"
 let worst = max(worst, abs(deviation))
 let k = k + 1
 end

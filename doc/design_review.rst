@@ -73,3 +73,21 @@ that covers it. A second reading of the plan added cases S1 and S2.
      - moderate
      - The DAC unit stays at 8 uA; the margin is held by the loop delay (R4) and the gain spread (R5).
      - slips_typical and slips_corners rows on transistors.
+   * - S1
+     - The XOR outputs change about 0.2 ns after clk at the fast corner, while the decimator's flip-flops see clk
+       after their own clock tree, for example 0.35 ns. Some of the ten bits are then taken new and others old,
+       and the count is wrong by several units. An input delay of 20% of the period would show ample hold slack.
+     - serious
+     - The decimator will capture da and db on the falling edge of clk, and its flow will constrain these inputs
+       with the minimum and maximum clock-to-output delays measured on the transistor circuit at the fast and
+       slow corners.
+     - decimator_hold and decimator_setup rows, pending with the decimator; the delays come from the logic bench
+       (clk_to_out_ps).
+   * - S2
+     - After a step, an edge of CCO N that arrives while the PFD's reset is still active, after DN has already
+       fallen, is ignored. DN is low at that edge, so a count of edges that meet their own output high misses the
+       lost cycle.
+     - moderate
+     - A slip is also counted at every CCO edge that neither raises its own output nor resets the other within a
+       set PFD delay (0.5 ns).
+     - tests/test_slips.py (edge lost in the reset pulse, runt output with and without a reset); slips rows.

@@ -72,49 +72,49 @@ C {sg13g2_pr/cap_cpara.sym} 1000 600 0 0 {name=C3 model=cparasitic C=10f spicepr
 C {lab_pin.sym} 1000 570 0 1 {name=l35 lab=vbs}
 C {lab_pin.sym} 1000 630 0 1 {name=l36 lab=vss}
 T {bias wire} 1060 555 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 600 0 0 {name=M8 l=3u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 600 0 0 {name=M8 l=3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 570 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 1480 600 0 0 {name=l38 lab=iref}
 C {lab_pin.sym} 1520 630 0 1 {name=l39 lab=vbln}
 C {lab_pin.sym} 1520 600 0 1 {name=l40 lab=vdd}
-T {2.4 uA into the sro low master} 1560 555 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=M9 l=2u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2.0 uA into the sro low n master} 1560 555 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=M9 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 870 0 1 {name=l41 lab=vbln}
 C {lab_pin.sym} -20 900 0 0 {name=l42 lab=vbln}
 C {lab_pin.sym} 20 930 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 20 900 0 1 {name=l44 lab=vss}
-T {sro low-frequency n master} 60 855 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 900 0 0 {name=M10 l=3u w=5.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {sro low n master, 1:1 with the ring's starving device} 60 855 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 900 0 0 {name=M10 l=3u w=10.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 870 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 480 900 0 0 {name=l46 lab=iref}
 C {lab_pin.sym} 520 930 0 1 {name=l47 lab=vbhn}
 C {lab_pin.sym} 520 900 0 1 {name=l48 lab=vdd}
-T {2.9 uA into the sro switched master} 560 855 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 900 0 0 {name=M11 l=2u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {5.1 uA into the sro switched n master} 560 855 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 900 0 0 {name=M11 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 870 0 1 {name=l49 lab=vbhn}
 C {lab_pin.sym} 980 900 0 0 {name=l50 lab=vbhn}
 C {lab_pin.sym} 1020 930 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 1020 900 0 1 {name=l52 lab=vss}
-T {sro switched n master} 1060 855 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 900 0 0 {name=M12 l=4u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sro switched n master, 1:1 with the ring's starving device} 1060 855 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 900 0 0 {name=M12 l=4u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 870 0 1 {name=l53 lab=vblp}
 C {lab_pin.sym} 1480 900 0 0 {name=l54 lab=vbn}
 C {lab_pin.sym} 1520 930 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 1520 900 0 1 {name=l56 lab=vss}
-T {2.4 uA from the sro low p master} 1560 855 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=M13 l=2u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1.8 uA out of the sro low p master, 0.9 of the n current for even edges} 1560 855 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=M13 l=1u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} -20 1200 0 0 {name=l58 lab=vblp}
 C {lab_pin.sym} 20 1230 0 1 {name=l59 lab=vblp}
 C {lab_pin.sym} 20 1200 0 1 {name=l60 lab=vdd}
-T {sro low-frequency p master} 60 1155 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1200 0 0 {name=M14 l=4u w=3.87u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sro low p master} 60 1155 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1200 0 0 {name=M14 l=4u w=6.33u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 1170 0 1 {name=l61 lab=vbhp}
 C {lab_pin.sym} 480 1200 0 0 {name=l62 lab=vbn}
 C {lab_pin.sym} 520 1230 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 520 1200 0 1 {name=l64 lab=vss}
-T {2.9 uA from the sro switched p master} 560 1155 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1200 0 0 {name=M15 l=2u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {4.75 uA out of the sro switched p master, 0.93 of the n current} 560 1155 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1200 0 0 {name=M15 l=1u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 1170 0 1 {name=l65 lab=vdd}
 C {lab_pin.sym} 980 1200 0 0 {name=l66 lab=vbhp}
 C {lab_pin.sym} 1020 1230 0 1 {name=l67 lab=vbhp}

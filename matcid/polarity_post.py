@@ -1,0 +1,45 @@
+"""Open-loop polarity of the modulator: the signs that make the loop's feedback negative."""
+
+import os
+import sys
+from pathlib import Path
+
+from matcid import MeasureError
+from matcid.cco_post import WINDOW
+from matcid.frequency import frequency
+from matcid.waves import read_wrdata
+
+
+def polarity(base, more_input, b_unit):
+    """Each argument is (fP, fN). More current out of inp must slow CCO P, and a side-B unit set to 1 must speed it up."""
+    input_shift = more_input[0] - base[0]
+    unit_shift = b_unit[0] - base[0]
+    return {
+        "input_shift_mhz": input_shift / 1e6,
+        "unit_shift_mhz": unit_shift / 1e6,
+        "polarity_ok": float(input_shift < 0 < unit_shift),
+    }
+
+
+def measure(folder, vddd):
+    level = vddd / 2
+    pairs = []
+    for run in ("base", "input", "unit"):
+        waves = read_wrdata(Path(folder) / f"polarity_{run}.dat")
+        pairs.append(tuple(frequency(waves.time, waves[name], level, 0.1 * level, *WINDOW, 10) for name in ("ckp", "ckn")))
+    return polarity(*pairs)
+
+
+def main():
+    try:
+        figures = measure(os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDDD"]))
+    except (KeyError, ValueError, OSError) as error:
+        print(f"polarity_post: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,17 @@
+# Input-stage HD3 at 596 kHz and -3 dBFS
+
+Made by `signoff sim benches/review.toml hd3 --corner typical,slow_hot -j 2 --out build/review/hd3`, on the schematic.
+
+typical:
+
+| figure | value |
+|---|---|
+| hd3_dbc | -72.412 |
+| fundamental_ua | 13.989 |
+
+slow_hot:
+
+| figure | value |
+|---|---|
+| hd3_dbc | -70.529 |
+| fundamental_ua | 13.982 |
