@@ -22,7 +22,8 @@ cpdn inn 0 5p
 rpdn inn 0 100meg
 
 .ic v(xcco.p2)=0 v(xcco.n2)=0
-.option method=gear
+* the default reltol stops the typical run with a time step too small at iref
+.option method=gear reltol=1e-4
 .control
 save @n.xcco.xmip.nsg13_lv_nmos[ids] @n.xcco.xmin.nsg13_lv_nmos[ids]
 tran 200p 5.25u

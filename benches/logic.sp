@@ -1,5 +1,8 @@
 sampler bank with clock buffer and pfd, 160 MHz
 .include $ROOT/spice/sampler_bank.spice
+* the logic runs on vddd alone; the analog supply is set up only to hold the corner's value
+vvdd vdd 0 {vdd}
+rvdd vdd 0 1meg
 * rshunt gives the dynamic nodes a dc path, without which the operating point fails at slow_cold
 .option method=gear reltol=1e-4 rshunt=1e12
 .csparam vdd_half={vddd/2}

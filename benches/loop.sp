@@ -43,7 +43,9 @@ rpvddd pvddd 0 1meg
 
 * each ring starts from a defined state
 .ic v(xdut.xcco.p2)=0 v(xdut.xcco.n2)=0 v(xdut.xsa.n0)=0 v(xdut.xsb.n0)=0
-.option method=gear
+* rshunt (1 pA at 1 V) gives the dynamic logic nodes a dc path; without it the operating point fails at slow_cold
+* at the default reltol the bias resistor's model stops some runs with a time step too small at iref
+.option method=gear rshunt=1e12 reltol=3e-4
 .control
 save v(xdut.clki) v(xdut.ckp) v(xdut.ckn) v(xdut.up) v(xdut.dn) v(da0) v(da1) v(da2) v(da3) v(da4)
 + v(db0) v(db1) v(db2) v(db3) v(db4) i(vvdd) i(vvddd) v(pstep) v(pvdd) v(pvddd) @n.xdut.xdac.xa0.xm1.nsg13_lv_pmos[ids] @n.xdut.xdac.xa1.xm1.nsg13_lv_pmos[ids] @n.xdut.xdac.xa2.xm1.nsg13_lv_pmos[ids] @n.xdut.xdac.xa3.xm1.nsg13_lv_pmos[ids] @n.xdut.xdac.xa4.xm1.nsg13_lv_pmos[ids] @n.xdut.xdac.xb0.xm1.nsg13_lv_pmos[ids] @n.xdut.xdac.xb1.xm1.nsg13_lv_pmos[ids] @n.xdut.xdac.xb2.xm1.nsg13_lv_pmos[ids] @n.xdut.xdac.xb3.xm1.nsg13_lv_pmos[ids] @n.xdut.xdac.xb4.xm1.nsg13_lv_pmos[ids]

@@ -2,6 +2,9 @@ pfd transfer at 200 MHz
 * rshunt gives the dynamic nodes a dc path, without which the operating point fails at slow_cold
 .option method=gear reltol=1e-4 rshunt=1e12
 .csparam vdd_half={vddd/2}
+* the pfd runs on vddd alone; the analog supply is set up only to hold the corner's value
+vvdd vdd 0 {vdd}
+rvdd vdd 0 1meg
 
 vdrive vdrive 0 {vddd}
 
@@ -18,6 +21,19 @@ xmn out in vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1
 .ends
 
 * the leading input gets the first edge, so each instance starts in its own state
+vsup_minus97 sup_minus97 0 {vddd}
+vckp_minus97 ckpsrc_minus97 0 pulse(0 {vddd} 5.850n 50p 50p 2.45n 5n)
+vckn_minus97 cknsrc_minus97 0 pulse(0 {vddd} 1.000n 50p 50p 2.45n 5n)
+xrp_minus97 vdrive 0 ckpsrc_minus97 ckp_minus97 restorer
+xrn_minus97 vdrive 0 cknsrc_minus97 ckn_minus97 restorer
+xcp_minus97 ckp_minus97 0 cparasitic C=3f
+xcn_minus97 ckn_minus97 0 cparasitic C=3f
+xpfd_minus97 sup_minus97 0 ckp_minus97 ckn_minus97 up_minus97 dn_minus97 pfd
+xlu_minus97 vdrive 0 up_minus97 gate_load
+xld_minus97 vdrive 0 dn_minus97 gate_load
+xcu_minus97 up_minus97 0 cparasitic C=3f
+xcd_minus97 dn_minus97 0 cparasitic C=3f
+
 vsup_minus95 sup_minus95 0 {vddd}
 vckp_minus95 ckpsrc_minus95 0 pulse(0 {vddd} 5.750n 50p 50p 2.45n 5n)
 vckn_minus95 cknsrc_minus95 0 pulse(0 {vddd} 1.000n 50p 50p 2.45n 5n)
@@ -161,7 +177,21 @@ xld_plus95 vdrive 0 dn_plus95 gate_load
 xcu_plus95 up_plus95 0 cparasitic C=3f
 xcd_plus95 dn_plus95 0 cparasitic C=3f
 
-.ic v(xpfd_minus95.upb)={vddd} v(xpfd_minus95.dnb)={vddd}
+vsup_plus97 sup_plus97 0 {vddd}
+vckp_plus97 ckpsrc_plus97 0 pulse(0 {vddd} 1.000n 50p 50p 2.45n 5n)
+vckn_plus97 cknsrc_plus97 0 pulse(0 {vddd} 5.850n 50p 50p 2.45n 5n)
+xrp_plus97 vdrive 0 ckpsrc_plus97 ckp_plus97 restorer
+xrn_plus97 vdrive 0 cknsrc_plus97 ckn_plus97 restorer
+xcp_plus97 ckp_plus97 0 cparasitic C=3f
+xcn_plus97 ckn_plus97 0 cparasitic C=3f
+xpfd_plus97 sup_plus97 0 ckp_plus97 ckn_plus97 up_plus97 dn_plus97 pfd
+xlu_plus97 vdrive 0 up_plus97 gate_load
+xld_plus97 vdrive 0 dn_plus97 gate_load
+xcu_plus97 up_plus97 0 cparasitic C=3f
+xcd_plus97 dn_plus97 0 cparasitic C=3f
+
+.ic v(xpfd_minus97.upb)={vddd} v(xpfd_minus97.dnb)={vddd}
++ v(xpfd_minus95.upb)={vddd} v(xpfd_minus95.dnb)={vddd}
 + v(xpfd_minus90.upb)={vddd} v(xpfd_minus90.dnb)={vddd}
 + v(xpfd_minus50.upb)={vddd} v(xpfd_minus50.dnb)={vddd}
 + v(xpfd_minus10.upb)={vddd} v(xpfd_minus10.dnb)={vddd}
@@ -172,9 +202,10 @@ xcd_plus95 dn_plus95 0 cparasitic C=3f
 + v(xpfd_plus50.upb)={vddd} v(xpfd_plus50.dnb)={vddd}
 + v(xpfd_plus90.upb)={vddd} v(xpfd_plus90.dnb)={vddd}
 + v(xpfd_plus95.upb)={vddd} v(xpfd_plus95.dnb)={vddd}
++ v(xpfd_plus97.upb)={vddd} v(xpfd_plus97.dnb)={vddd}
 
 .control
-save v(up_minus95) v(dn_minus95) v(up_minus90) v(dn_minus90) v(up_minus50) v(dn_minus50) v(up_minus10) v(dn_minus10) v(up_minus2) v(dn_minus2) v(up_zero) v(dn_zero) v(up_plus2) v(dn_plus2) v(up_plus10) v(dn_plus10) v(up_plus50) v(dn_plus50) v(up_plus90) v(dn_plus90) v(up_plus95) v(dn_plus95) v(ckp_zero) v(ckp_plus50) i(vsup_zero)
+save v(up_minus97) v(dn_minus97) v(up_minus95) v(dn_minus95) v(up_minus90) v(dn_minus90) v(up_minus50) v(dn_minus50) v(up_minus10) v(dn_minus10) v(up_minus2) v(dn_minus2) v(up_zero) v(dn_zero) v(up_plus2) v(dn_plus2) v(up_plus10) v(dn_plus10) v(up_plus50) v(dn_plus50) v(up_plus90) v(dn_plus90) v(up_plus95) v(dn_plus95) v(up_plus97) v(dn_plus97) v(ckp_zero) v(ckp_plus50) i(vsup_zero)
 tran 10p 75.500n
 linearize
 let dt = time[1] - time[0]
@@ -182,24 +213,26 @@ let period = 5.000n
 let half = vdd_half
 
 * mean up minus dn over whole periods after settling
-* the +-0.95 points show the range and stay out of linearity_pct
+* the +-0.95 and +-0.97 points show the range and stay out of linearity_pct
 let a = floor((1.000n + 4*period)/dt)
 let b = floor((1.000n + 14*period)/dt) - 1
-let offsets = vector(11)
-let offsets[0] = -0.95
-let offsets[1] = -0.9
-let offsets[2] = -0.5
-let offsets[3] = -0.1
-let offsets[4] = -0.02
-let offsets[5] = 0
-let offsets[6] = 0.02
-let offsets[7] = 0.1
-let offsets[8] = 0.5
-let offsets[9] = 0.9
-let offsets[10] = 0.95
+let offsets = vector(13)
+let offsets[0] = -0.97
+let offsets[1] = -0.95
+let offsets[2] = -0.9
+let offsets[3] = -0.5
+let offsets[4] = -0.1
+let offsets[5] = -0.02
+let offsets[6] = 0
+let offsets[7] = 0.02
+let offsets[8] = 0.1
+let offsets[9] = 0.5
+let offsets[10] = 0.9
+let offsets[11] = 0.95
+let offsets[12] = 0.97
 let index = 0
 let worst = 0
-foreach n minus95 minus90 minus50 minus10 minus2 zero plus2 plus10 plus50 plus90 plus95
+foreach n minus97 minus95 minus90 minus50 minus10 minus2 zero plus2 plus10 plus50 plus90 plus95 plus97
   let difference = (v(up_$n)[a,b] - v(dn_$n)[a,b])/(2*half)
   let duty = mean(difference)
   echo "duty_$n = $&duty"
@@ -212,6 +245,29 @@ end
 
 let linearity_pct = worst*100
 echo "linearity_pct = $&linearity_pct"
+
+* smallest peak of up and dn, one period around each lagging edge, so that a runt or a lost pulse shows
+let peak_min_v = 10
+let index = 0
+foreach n minus97 minus95 minus90 minus50 minus10 minus2 zero plus2 plus10 plus50 plus90 plus95 plus97
+  let lag = abs(offsets[index])*period
+  let k = 4
+  while k lt 14
+    let first = floor((1.000n + lag - period/2 + k*period)/dt)
+    let last = first + floor(period/dt) - 1
+    let top = vecmax(v(up_$n)[first,last])
+    if top lt peak_min_v
+      let peak_min_v = top
+    end
+    let top = vecmax(v(dn_$n)[first,last])
+    if top lt peak_min_v
+      let peak_min_v = top
+    end
+    let k = k + 1
+  end
+  let index = index + 1
+end
+echo "peak_min_v = $&peak_min_v"
 
 * reset pulse: width of up and dn at zero offset
 let c = floor((1.000n + 6*period - 0.5n)/dt)

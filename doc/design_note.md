@@ -14,4 +14,12 @@ as follows, for the photodiode input, the SG13G2 devices at 1.2 V and a 2 MHz ba
 | DAC | NMOS cascode units that draw current from the CCO nodes | PMOS cascode units that steer 8 uA to either ring node | steering keeps 40 uA in each node at every code, so the CCO centre does not move with the signal, and the tails need not replace the DAC current (Section IV) |
 | Tails | PMOS current sources | PMOS cascode sources, l = 3 um, 45 uA | flicker noise and matching, with the saturation voltage held near 0.2 V for the 1.08 V corner |
 | Ring taps | read directly by the PFD | ratioed level restorer from the 0.5 V ring swing to vddd | the starved ring swings only to its ring node |
-| Excess loop delay | up to one period absorbed by the loop parameters | the same, with g = 0.69 at typical and the whole loop held to 0.3 Ts | no compensation DAC, as in Section II-B |
+| Excess loop delay | up to one period absorbed by the loop parameters | the same, with g = 0.71 at typical and a whole-loop delay planned at 0.3 Ts (about 0.5 Ts in the first cut) | no compensation DAC, as in Section II-B |
+
+## Junction areas
+
+The schematics give no as, ad, ps or pd. The kit's sg13_lv_nmos and sg13_lv_pmos subcircuits compute them from
+w, ng and the kit's diffusion lengths (0.34 um at an end, 0.38 um between fingers) whenever as is zero, and a
+value given by hand would switch that off and lose the finger correction. For example, the 1.5 um input inverter
+of xor2 is simulated with as = ad = 0.51 pm² and ps = pd = 3.68 um (ngspice operating point, typical). The
+extracted layout will carry its own values.

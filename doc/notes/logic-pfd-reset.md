@@ -1,14 +1,47 @@
 # PFD reset path and range
 
-The first PFD formed the reset from up and dn with a NAND and three inverters. The reset pulse was 295 ps, and the
-leading input was not re-armed in time at an offset of 0.9 cycle, so the detector fell into the opposite state and
-reported -0.1 in place of +0.9 (bench `pfd`, typical, schematic).
+Each side of the PFD holds its output in a latch, the node upb (dnb) with the output inverter and a weak keeper. A
+rising clock edge sets the latch through a stack gated by the clock and the arm node ap (an). Once the output is
+high the arm node is discharged, so that the set fires once per edge, and it is precharged again while the clock is
+low. The reset node rstb is a C-element of up and dn. It falls when both outputs are high and rises when both are
+low. While it is low it pulls both latches high and cuts the foot shared by the set and disarm stacks.
 
-The reset is now a NOR of the internal nodes upb and dnb, which leaves the output inverters out of the loop. The
-reset pulse is 159 ps, and the transfer is linear within 0.2% of a period from -0.9 to +0.9 at typical and at
-fast_hot.
+The reset is taken from the outputs, so each output has risen fully before it is cleared, and both outputs are high
+together for the reset time. A clock edge that arrives while rstb is low neither sets nor disarms its side, and it
+sets the latch as soon as rstb rises. The range is therefore bounded by the time from the lagging edge to the fall of
+rstb, three stages, rather than by the reset pulse and the re-arm as in the earlier designs.
 
-The range is set by the time from the lagging edge until the leading side is armed again (set, reset, clear and
-precharge), about 300 ps at typical and 470 ps at slow_cold. At 200 MHz the detector therefore slips between 0.90
-and 0.95 cycle at typical and below 0.9 cycle at slow_cold. Wider reset devices shortened the pulse and raised the
-delay to 108 ps without curing slow_cold, so they were not kept.
+| corner | duty at -0.97 | duty at -0.95 | duty at +0.95 | duty at +0.97 | linearity_pct | reset_ps | delay_ps | power_uw |
+|---|---|---|---|---|---|---|---|---|
+| typical | -0.931 | -0.935 | 0.934 | 0.924 | 0.18 | 162 | 89 | 39 |
+| slow_cold | 0.031 (slip) | -0.892 | 0.888 | -0.031 (slip) | 0.51 | 253 | 143 | 31 |
+| slow_hot | 0.031 (slip) | -0.891 | 0.885 | -0.031 (slip) | 0.50 | 252 | 143 | 31 |
+| fast_cold | -0.956 | -0.948 | 0.948 | 0.955 | 0.14 | 109 | 60 | 49 |
+| fast_hot | -0.953 | -0.948 | 0.948 | 0.952 | 0.14 | 115 | 64 | 48 |
+
+The figures come from bench `pfd` on the schematic at the corners named. The smallest output peak over all pulses
+and offsets is 1.21 V at typical, 1.10 V at slow_hot and 1.30 V at fast_hot (peak_min_v), above 0.9 of vddd everywhere.
+
+## Edges met during the reset
+
+An edge that arrives during the reset is set only after rstb rises, so the leading output is cleared and set again
+and shows a notch. The notch costs duty. At the slow corners the reset and its release take long enough that the
+notch begins near an offset of 0.9, which is where linearity_pct is set there, and at 0.95 the duty falls short by
+0.06. The transfer stays monotonic and does not slip up to 0.95 at every corner, and up to 0.97 at typical and at
+the fast corners.
+
+## Disarm ahead of the reset
+
+The lagging side must finish its disarm before rstb falls. If it does not, the cut foot leaves its arm node high,
+the set fires again when rstb rises, and that output stays high until the next edge of the other input. The disarm
+stack is one stage from the output, while rstb is driven through a series stack into both clear devices and the
+foot, and the two race by a few tens of picoseconds. Any change of these sizes or of the output load needs a check of
+the arm nodes at every corner.
+
+## Earlier designs
+
+The first PFD formed the reset from up and dn with a NAND and three inverters. Its reset pulse was 295 ps, and it
+slipped at an offset of 0.9 (bench `pfd`, typical, schematic). The second was a precharge PFD whose reset was a NOR
+of the inner nodes upb and dnb, with a 159 ps reset. It gave runt pulses (pfd-runt-pulses.md) and, because the
+leading side was re-armed only after set, reset, clear and precharge, about 300 ps at typical and 470 ps at
+slow_cold, it slipped between 0.90 and 0.95 cycle at typical and below 0.9 at slow_cold.

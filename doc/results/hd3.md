@@ -2,16 +2,11 @@
 
 Made by `signoff sim benches/review.toml hd3 --corner typical,slow_hot -j 2 --out build/review/hd3`, on the schematic.
 
-typical:
-
-| figure | value |
-|---|---|
-| hd3_dbc | -72.412 |
-| fundamental_ua | 13.989 |
+typical: failed, no figures
 
 slow_hot:
 
 | figure | value |
 |---|---|
-| hd3_dbc | -70.529 |
-| fundamental_ua | 13.982 |
+| hd3_dbc | -71.0986 |
+| fundamental_ua | 13.9816 |

@@ -1,6 +1,6 @@
 # SRO frequency against sw duty
 
-Made by `cat scratch/srolin.out`, on the schematic.
+Made by `signoff sim benches/review.toml sro_linearity --corner typical,slow_cold,fast_hot -j 3 --out build/review/sro_linearity`, on the schematic.
 
 typical:
 
