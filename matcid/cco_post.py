@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from matcid import MeasureError
+from matcid import MeasureError, report
 from matcid.frequency import frequency
 from matcid.waves import read_wrdata
 
@@ -30,14 +30,7 @@ def measure(folder, vddd):
 
 
 def main():
-    try:
-        figures = measure(os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDDD"]))
-    except (KeyError, ValueError, OSError) as error:
-        print(f"cco_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("cco_post", lambda: measure(os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDDD"])))
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from matcid import MeasureError
+from matcid import MeasureError, report
 from matcid.edges import find_edges, rising
 from matcid.waves import read_wrdata
 
@@ -70,14 +70,7 @@ def measure(folder, vddd):
 
 
 def main():
-    try:
-        figures = measure(os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDDD"]))
-    except (KeyError, ValueError, OSError) as error:
-        print(f"delay_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("delay_post", lambda: measure(os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDDD"])))
 
 
 if __name__ == "__main__":

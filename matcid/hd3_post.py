@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from matcid import MeasureError
+from matcid import MeasureError, report
 from matcid.waves import read_wrdata
 
 TONE = 595.703125e3
@@ -39,14 +39,7 @@ def measure(folder):
 
 
 def main():
-    try:
-        figures = measure(os.environ["SIGNOFF_DIR"])
-    except (KeyError, ValueError, OSError) as error:
-        print(f"hd3_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("hd3_post", lambda: measure(os.environ["SIGNOFF_DIR"]))
 
 
 if __name__ == "__main__":

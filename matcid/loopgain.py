@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from matcid import MeasureError
+from matcid import MeasureError, report
 from matcid.frequency import frequency
 from matcid.waves import read_wrdata
 
@@ -75,19 +75,16 @@ def measure(folder, vdd, vddd):
     }
 
 
+def _run():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd, vddd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"])
+    for part in ("cco", "sro"):
+        _simulate(folder, Path.cwd(), part)
+    return measure(folder, vdd, vddd)
+
+
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd, vddd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"])
-        for part in ("cco", "sro"):
-            _simulate(folder, Path.cwd(), part)
-        figures = measure(folder, vdd, vddd)
-    except (KeyError, ValueError, OSError) as error:
-        print(f"loopgain: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("loopgain", _run)
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from matcid import MeasureError
+from matcid import MeasureError, report
 from matcid.cco_post import WINDOW
 from matcid.frequency import frequency
 from matcid.loopgain import DELTA, kcco_from_runs
@@ -76,14 +76,7 @@ def measure(folder, vddd, celsius):
 
 
 def main():
-    try:
-        figures = measure(os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDDD"]), float(os.environ["SIGNOFF_TEMP"]))
-    except (KeyError, ValueError, OSError) as error:
-        print(f"noise_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("noise_post", lambda: measure(os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDDD"]), float(os.environ["SIGNOFF_TEMP"])))
 
 
 if __name__ == "__main__":
