@@ -145,7 +145,7 @@ xcup up 0 cparasitic C=3f
 xcdn dn 0 cparasitic C=3f
 
 .control
-save v(clkin) v(clk) i(vbank) i(vclock) i(vpfd)
+save v(clkin) v(clk) i(vbank) i(vclock) i(vpfd) v(up) v(dn)
 save v(src_a0) v(out_a0) v(outb_a0) v(src_a1) v(out_a1) v(outb_a1) v(src_a2) v(out_a2) v(outb_a2) v(src_a3) v(out_a3) v(outb_a3) v(src_a4) v(out_a4) v(outb_a4) v(src_b0) v(out_b0) v(outb_b0) v(src_b1) v(out_b1) v(outb_b1) v(src_b2) v(out_b2) v(outb_b2) v(src_b3) v(out_b3) v(outb_b3) v(src_b4) v(out_b4) v(outb_b4)
 tran 10p 153.000n
 linearize
@@ -278,6 +278,10 @@ let b = floor((first + (clocks - 1)*period)/dt)
 let power_bank_uw = -mean(i(vbank)[a,b])*2*half*1e6
 let power_clock_uw = -mean(i(vclock)[a,b])*2*half*1e6
 let power_pfd_uw = -mean(i(vpfd)[a,b])*2*half*1e6
+
+* pfd duty at a quarter-period lead, 0.25 when the detector runs from power-up
+let pfd_duty = mean(v(up)[a,b] - v(dn)[a,b])/(2*half)
+echo "pfd_duty = $&pfd_duty"
 let power_uw = power_bank_uw + power_clock_uw + power_pfd_uw
 echo "power_bank_uw = $&power_bank_uw"
 echo "power_clock_uw = $&power_clock_uw"

@@ -41,13 +41,17 @@ that covers it. A second reading of the plan added cases S1 and S2.
      - serious
      - Each SRO stage has its own starving devices, with a second switched set for fH − fL, so no shared node
        slews. The whole loop, CCO edge to DAC current, is held to 0.3 Ts.
-     - SRO duty-linearity bench (make sro-linearity) and whole-loop delay bench (make delay).
+     - SRO duty-linearity bench (make sro-linearity) and whole-loop delay bench (make delay). Both miss the
+       plan in the first cut: the SRO duty linearity is 1.0 to 1.2% against 0.5%, and the whole loop takes about
+       3 ns, 0.5 Ts, at typical (schematic). The loop still settles without slips at every corner.
    * - R5
      - Kcco and fH − fL both scale as 1/(C·V), so g moves with the square of the ring speed; a 13% faster ring
        gives g = 0.89, where ±90% steps slip in 13 to 47 of 400 idealised runs.
      - serious
      - Design target 0.55 to 0.75 at every corner. The loop-gain bench runs at all five corners.
      - loop_gain row (loopgain bench) and slips_corners row; model slip counts are pending with the model.
+       On the schematic g runs from 0.553 (slow_hot) to 0.802 (fast_cold), above the design target at fast_cold,
+       and no +90% step slips at any corner.
    * - R6
      - The plan's ring phase noise was below the limit of an ideal ring: at 55 uA and 0.55 V one ring gives
        3.5 pA/rtHz at 85 C, so the pair gives at least 4.9.
@@ -72,7 +76,8 @@ that covers it. A second reading of the plan added cases S1 and S2.
        0.97 cycle.
      - moderate
      - The DAC unit stays at 8 uA; the margin is held by the loop delay (R4) and the gain spread (R5).
-     - slips_typical and slips_corners rows on transistors.
+     - slips_typical and slips_corners rows on transistors, met at every corner. The PFD holds to 0.95 cycle
+       at every corner and to 0.97 at typical and the fast corners (bench pfd).
    * - S1
      - The XOR outputs change about 0.2 ns after clk at the fast corner, while the decimator's flip-flops see clk
        after their own clock tree, for example 0.35 ns. Some of the ten bits are then taken new and others old,

@@ -7,7 +7,7 @@ from pathlib import Path
 
 SUMMARY = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?P<at>(?: [\w.]+=[^:\s]+)*): (?P<rest>.*)$")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
-FAILED = re.compile(r"error|not measured|no line|exited with|timed out", re.I)
+ITEM = re.compile(r"[A-Za-z_]\w*=\S+|and \d+ more")
 
 
 def summaries(output, bench):
@@ -17,7 +17,8 @@ def summaries(output, bench):
         match = SUMMARY.match(line.strip())
         if match and match["bench"] == bench:
             where = (match["corner"] + match["at"]).strip()
-            found[where] = match["rest"] if FAILED.search(match["rest"]) else ""
+            printed_figures = all(ITEM.fullmatch(item) for item in match["rest"].split(", "))
+            found[where] = "" if printed_figures else match["rest"]
     return found
 
 

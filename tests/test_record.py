@@ -5,16 +5,23 @@ hd3 slow_hot: hd3_dbc=-71.2, fundamental_ua=14.1
 hd3 typical step=0.9: hd3_dbc=-72.0, and 5 more
 row loop_typical, met on the schematic: 0.54 % FS (at most 2) at typical step=0.9
 hd3 fast_hot: ngspice: Error: timestep too small; see build/run.log
+hd3 slow_cold: hd3_dbc=-70.5, not measured: no line hd3_dbc in post.log
+logic typical: errors=0, skew_ps=16.8, p1=4.47..10.9
 Not a sign-off. Schematic of bias; runs in build/review
 """
 
 
 def test_summaries_of_one_bench_with_their_failures():
     found = summaries(OUTPUT, "hd3")
-    assert list(found) == ["slow_hot", "typical step=0.9", "fast_hot"]
+    assert list(found) == ["slow_hot", "typical step=0.9", "fast_hot", "slow_cold"]
     assert found["slow_hot"] == ""
     assert found["typical step=0.9"] == ""
     assert "timestep too small" in found["fast_hot"]
+    assert "not measured" in found["slow_cold"]
+
+
+def test_figure_names_are_not_taken_for_failures():
+    assert summaries(OUTPUT, "logic") == {"typical": ""}
 
 
 def test_figures_are_read_from_the_logs(tmp_path):

@@ -192,3 +192,31 @@ C {sg13g2_pr/cap_cpara.sym} 600 1000 0 0 {name=C8 model=cparasitic C=0.6f spicep
 C {lab_pin.sym} 600 970 0 1 {name=l115 lab=f}
 C {lab_pin.sym} 600 1030 0 1 {name=l116 lab=vss}
 T {runs to both sides} 540 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1000 0 0 {name=MKr1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 970 0 1 {name=l117 lab=vddd}
+C {lab_pin.sym} 780 1000 0 0 {name=l118 lab=rstb}
+C {lab_pin.sym} 820 1030 0 1 {name=l119 lab=rst}
+C {lab_pin.sym} 820 1000 0 1 {name=l120 lab=vddd}
+T {inverts rstb for the keeper} 740 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1000 0 0 {name=MKr2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 970 0 1 {name=l121 lab=rst}
+C {lab_pin.sym} 980 1000 0 0 {name=l122 lab=rstb}
+C {lab_pin.sym} 1020 1030 0 1 {name=l123 lab=vss}
+C {lab_pin.sym} 1020 1000 0 1 {name=l124 lab=vss}
+T {inverts rstb for the keeper} 940 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1000 0 0 {name=MKr3 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 970 0 1 {name=l125 lab=vddd}
+C {lab_pin.sym} 1180 1000 0 0 {name=l126 lab=rst}
+C {lab_pin.sym} 1220 1030 0 1 {name=l127 lab=rstb}
+C {lab_pin.sym} 1220 1000 0 1 {name=l128 lab=vddd}
+T {weak keeper, holds rstb high while one output is high} 1140 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1000 0 0 {name=MKr4 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 970 0 1 {name=l129 lab=rstb}
+C {lab_pin.sym} 1380 1000 0 0 {name=l130 lab=rst}
+C {lab_pin.sym} 1420 1030 0 1 {name=l131 lab=vss}
+C {lab_pin.sym} 1420 1000 0 1 {name=l132 lab=vss}
+T {weak keeper, holds rstb low until both outputs fall} 1340 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 200 1200 0 0 {name=C9 model=cparasitic C=0.2f spiceprefix=X}
+C {lab_pin.sym} 200 1170 0 1 {name=l133 lab=rst}
+C {lab_pin.sym} 200 1230 0 1 {name=l134 lab=vss}
+T {local wire} 140 1245 0 0 0.2 0.2 {}

@@ -23,3 +23,19 @@ w, ng and the kit's diffusion lengths (0.34 um at an end, 0.38 um between finger
 value given by hand would switch that off and lose the finger correction. For example, the 1.5 um input inverter
 of xor2 is simulated with as = ad = 0.51 pm² and ps = pd = 3.68 um (ngspice operating point, typical). The
 extracted layout will carry its own values.
+
+## First cut against the plan
+
+The first cut meets every transistor row of the specification at the five corners (`signoff run
+signoff/matcid.toml`, schematic). It misses four numbers of the plan, none of them a limit.
+
+| Plan number | First cut | Run |
+|---|---|---|
+| Whole-loop delay at most 0.3 Ts | about 3 ns, 0.5 Ts: restorer 0.53 ns, PFD 0.1 ns, SRO switch 0.4 ns, SRO buffer 0.9 ns, clock to da 0.33 ns, DAC to CCO 0.95 ns | benches delay, sro_linearity and logic, typical |
+| SRO duty linearity 0.5% | 1.0 to 1.2% | bench sro_linearity, typical, slow_cold, fast_hot |
+| g from 0.55 to 0.75 at every corner | 0.553 to 0.802, above the target at fast_cold | bench loopgain, five corners |
+| Loop run under 5 minutes at one corner | 11 minutes at typical on one thread | bench loop, typical |
+
+The loop delay is the largest gap. The SRO isolation buffer and the DAC-to-CCO lag are each about 1 ns and are the
+first places to take it from. The loop run time is set by the number of devices and by the reltol that the bias
+resistor needs (bias-resistor-timestep.md).

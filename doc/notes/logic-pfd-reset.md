@@ -4,7 +4,8 @@ Each side of the PFD holds its output in a latch, the node upb (dnb) with the ou
 rising clock edge sets the latch through a stack gated by the clock and the arm node ap (an). Once the output is
 high the arm node is discharged, so that the set fires once per edge, and it is precharged again while the clock is
 low. The reset node rstb is a C-element of up and dn. It falls when both outputs are high and rises when both are
-low. While it is low it pulls both latches high and cuts the foot shared by the set and disarm stacks.
+low, and a weak keeper holds it in between (pfd-floating-reset.md). While it is low it pulls both latches high and
+cuts the foot shared by the set and disarm stacks.
 
 The reset is taken from the outputs, so each output has risen fully before it is cleared, and both outputs are high
 together for the reset time. A clock edge that arrives while rstb is low neither sets nor disarms its side, and it
@@ -13,11 +14,11 @@ rstb, three stages, rather than by the reset pulse and the re-arm as in the earl
 
 | corner | duty at -0.97 | duty at -0.95 | duty at +0.95 | duty at +0.97 | linearity_pct | reset_ps | delay_ps | power_uw |
 |---|---|---|---|---|---|---|---|---|
-| typical | -0.931 | -0.935 | 0.934 | 0.924 | 0.18 | 162 | 89 | 39 |
-| slow_cold | 0.031 (slip) | -0.892 | 0.888 | -0.031 (slip) | 0.51 | 253 | 143 | 31 |
-| slow_hot | 0.031 (slip) | -0.891 | 0.885 | -0.031 (slip) | 0.50 | 252 | 143 | 31 |
-| fast_cold | -0.956 | -0.948 | 0.948 | 0.955 | 0.14 | 109 | 60 | 49 |
-| fast_hot | -0.953 | -0.948 | 0.948 | 0.952 | 0.14 | 115 | 64 | 48 |
+| typical | -0.929 | -0.933 | 0.931 | 0.912 | 0.20 | 166 | 89 | 41 |
+| slow_cold | 0.031 (slip) | -0.888 | 0.880 | -0.031 (slip) | 0.86 | 259 | 143 | 33 |
+| slow_hot | 0.031 (slip) | -0.888 | 0.875 | -0.031 (slip) | 0.76 | 258 | 143 | 32 |
+| fast_cold | -0.954 | -0.949 | 0.948 | 0.953 | 0.14 | 111 | 60 | 51 |
+| fast_hot | -0.952 | -0.948 | 0.948 | 0.950 | 0.14 | 118 | 64 | 51 |
 
 The figures come from bench `pfd` on the schematic at the corners named. The smallest output peak over all pulses
 and offsets is 1.21 V at typical, 1.10 V at slow_hot and 1.30 V at fast_hot (peak_min_v), above 0.9 of vddd everywhere.

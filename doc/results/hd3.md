@@ -2,11 +2,16 @@
 
 Made by `signoff sim benches/review.toml hd3 --corner typical,slow_hot -j 2 --out build/review/hd3`, on the schematic.
 
-typical: failed, no figures
+typical:
+
+| figure | value |
+|---|---|
+| hd3_dbc | -72.3659 |
+| fundamental_ua | 13.9895 |
 
 slow_hot:
 
 | figure | value |
 |---|---|
-| hd3_dbc | -71.0986 |
-| fundamental_ua | 13.9816 |
+| hd3_dbc | -71.5753 |
+| fundamental_ua | 13.9855 |
