@@ -24,7 +24,8 @@ cpdn inn 0 5p
 rpdn inn 0 100meg
 
 .ic v(xcco.p2)=0 v(xcco.n2)=0
-.option method=gear
+* the bias resistor's model stops some runs with a time step too small at the default reltol
+.option method=gear reltol=1e-4
 .control
 save v(ckp) v(ckn)
 tran 20p 350n

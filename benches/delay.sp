@@ -29,7 +29,8 @@ cpdn inn 0 5p
 rpdn inn 0 100meg
 
 .ic v(xcco.p2)=0 v(xcco.n2)=0
-.option method=gear
+* the bias resistor's model stops some runs with a time step too small at the default reltol
+.option method=gear reltol=1e-4
 .control
 save v(outp) v(ckp) v(ckn) v(up) v(dn) v(sel) v(xcco.p2) v(xcco.p3) v(xcco.p4) v(xcco.p5) v(ringp)
 set wr_singlescale

@@ -22,7 +22,8 @@ rpdn inn 0 100meg
 iin inp inn dc 0 ac 1
 
 .ic v(xcco.p2)=0 v(xcco.n2)=0
-.option noisedetail method=gear
+* the bias resistor's model stops some transients with a time step too small at the default reltol
+.option noisedetail method=gear reltol=1e-4
 .control
 op
 let tail = abs(@n.xcco.xmcp.nsg13_lv_pmos[ids])

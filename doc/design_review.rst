@@ -50,7 +50,7 @@ that covers it. A second reading of the plan added cases S1 and S2.
      - serious
      - Design target 0.55 to 0.75 at every corner. The loop-gain bench runs at all five corners.
      - loop_gain row (loopgain bench) and slips_corners row; model slip counts are pending with the model.
-       On the schematic g runs from 0.553 (slow_hot) to 0.802 (fast_cold), above the design target at fast_cold,
+       On the schematic g runs from 0.552 (slow_hot) to 0.797 (fast_cold), above the design target at fast_cold,
        and no +90% step slips at any corner.
    * - R6
      - The plan's ring phase noise was below the limit of an ideal ring: at 55 uA and 0.55 V one ring gives

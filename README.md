@@ -26,17 +26,20 @@ is SIGNOFF OPEN, because the model, the decimator, the layout and the planted fa
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
-| Mean code error after a step (loop) | at most 2% FS | 0 / 0.54 / 0.06% FS at steps 0 / +0.9 / −0.9, typical; 0.03 to 0.68% FS at +0.9 over the corners | worst at slow_hot |
+| Mean code error after a step (loop) | at most 2% FS | 0.61 / 1.15 / 1.15% FS at steps 0 / +0.9 / −0.9, typical; 0.03 to 1.15% FS at +0.9 over the corners | worst at typical |
 | PFD cycle slips after a step (loop) | 0 | 0 in all seven runs | all corners |
 | Supply power (loop) | at most 0.9 mW | 0.43 to 0.45 mW | typical |
 | CCO centre frequency (cco) | 1 to 1.6 fs | 1.139 to 1.387 fs (182 to 222 MHz) | slow_cold to fast_hot |
-| CCO pair mismatch (cco) | sigma at most 1% | 0.354%, 24 fixed-seed samples | typical |
+| CCO pair mismatch (cco) | sigma at most 1% | 0.353%, 24 fixed-seed samples | typical |
 | SRO low frequency (sro) | at least 0.06 fs | 0.108 to 0.120 fs | worst at fast_hot |
 | SRO high frequency (sro) | at most 0.47 fs | 0.323 to 0.395 fs | worst at fast_cold |
-| Loop gain G·H·Ts² (loopgain) | 0.45 to 1.1 | 0.553 to 0.802, 0.707 at typical | slow_hot to fast_cold |
-| Input noise of tails and DAC at 1 MHz (noise) | at most 6 pA/rtHz | 3.20 pA/rtHz; ideal-ring estimate of the pair 5.15 pA/rtHz | slow_hot |
+| Loop gain G·H·Ts² (loopgain) | 0.45 to 1.1 | 0.552 to 0.797, 0.703 at typical | slow_hot to fast_cold |
+| Input noise of tails and DAC at 1 MHz (noise) | at most 6 pA/rtHz | 3.20 pA/rtHz; ideal-ring estimate of the pair 5.16 pA/rtHz | slow_hot |
 | SNDR rows and model agreement | | not built (model pending) | |
 | Decimator rows | | not built (decimator pending) | |
+
+The mean of 64 codes moves in steps of 1/64 of a code, about 0.63% FS, so the code error of a run changes by that
+much when one more or one fewer unit falls in the window (design review R8).
 
 The project's own review benches, recorded in doc/results/ by the make targets named there:
 
@@ -46,7 +49,9 @@ The project's own review benches, recorded in doc/results/ by the make targets n
 | Input-stage HD3, 596 kHz at −3 dBFS (make hd3) | −72.4 dBc typical, −71.6 dBc slow_hot | at most −68 dBc | typical, slow_hot |
 | SRO duty linearity, 200 MHz sw trains (make sro-linearity) | 1.02 to 1.19% | 0.5%, missed | typical, slow_cold, fast_hot |
 | Whole-loop delay (make delay and the logic and SRO benches) | about 3 ns, 0.5 Ts | 0.3 Ts, missed | typical |
-| Loop gain spread | 0.553 to 0.802 | design target 0.55 to 0.75, missed at fast_cold | loopgain bench |
+| PFD transfer at 200 MHz (make pfd) | no slip to ±0.95 cycle, linearity 0.20 / 0.86 / 0.14%, reset 166 / 259 / 118 ps, full-swing pulses | range 0.97 cycle, met at typical and fast_hot only | typical, slow_cold, fast_hot |
+| Samplers, XORs and clock buffer (make logic) | no sampling error, clock to da 332 / 563 / 232 ps, da to dab skew 17 / 27 / 13 ps | | typical, slow_cold, fast_hot |
+| Loop gain spread | 0.552 to 0.797 | design target 0.55 to 0.75, missed at fast_cold | loopgain bench |
 | Loop run time | 11 minutes a corner on one thread | 5 minutes, missed | typical |
 
 The misses against the plan are discussed in doc/design_review.rst (R4, R5) and doc/notes/.

@@ -14,7 +14,7 @@ as follows, for the photodiode input, the SG13G2 devices at 1.2 V and a 2 MHz ba
 | DAC | NMOS cascode units that draw current from the CCO nodes | PMOS cascode units that steer 8 uA to either ring node | steering keeps 40 uA in each node at every code, so the CCO centre does not move with the signal, and the tails need not replace the DAC current (Section IV) |
 | Tails | PMOS current sources | PMOS cascode sources, l = 3 um, 45 uA | flicker noise and matching, with the saturation voltage held near 0.2 V for the 1.08 V corner |
 | Ring taps | read directly by the PFD | ratioed level restorer from the 0.5 V ring swing to vddd | the starved ring swings only to its ring node |
-| Excess loop delay | up to one period absorbed by the loop parameters | the same, with g = 0.71 at typical and a whole-loop delay planned at 0.3 Ts (about 0.5 Ts in the first cut) | no compensation DAC, as in Section II-B |
+| Excess loop delay | up to one period absorbed by the loop parameters | the same, with g = 0.70 at typical and a whole-loop delay planned at 0.3 Ts (about 0.5 Ts in the first cut) | no compensation DAC, as in Section II-B |
 
 ## Junction areas
 
@@ -33,7 +33,7 @@ signoff/matcid.toml`, schematic). It misses four numbers of the plan, none of th
 |---|---|---|
 | Whole-loop delay at most 0.3 Ts | about 3 ns, 0.5 Ts: restorer 0.53 ns, PFD 0.1 ns, SRO switch 0.4 ns, SRO buffer 0.9 ns, clock to da 0.33 ns, DAC to CCO 0.95 ns | benches delay, sro_linearity and logic, typical |
 | SRO duty linearity 0.5% | 1.0 to 1.2% | bench sro_linearity, typical, slow_cold, fast_hot |
-| g from 0.55 to 0.75 at every corner | 0.553 to 0.802, above the target at fast_cold | bench loopgain, five corners |
+| g from 0.55 to 0.75 at every corner | 0.552 to 0.797, above the target at fast_cold | bench loopgain, five corners |
 | Loop run under 5 minutes at one corner | 11 minutes at typical on one thread | bench loop, typical |
 
 The loop delay is the largest gap. The SRO isolation buffer and the DAC-to-CCO lag are each about 1 ns and are the

@@ -9,6 +9,8 @@ bench `pfd` did not show it, because it starts every latch from an initial condi
 
 rstb now has a weak keeper, an inverter of 0.3/0.15 um and a feedback pair of 0.15/0.5 um, so it always rests at a
 rail. From the same start the bench `logic` gives an UP duty of 0.28 and a DN duty of 0.03 at a quarter-period
-lead, and the bench prints that difference as pfd_duty. The keeper's load costs little: linearity_pct at slow_cold
+lead, and the bench prints that difference as pfd_duty. At slow_cold and fast_hot it reads -0.75, because the
+detector comes out of the operating point with DN set, which is the same phase seen from the other input. A stuck
+detector reads 1 or -1. The keeper's load costs little: linearity_pct at slow_cold
 rises from 0.51 to 0.86%, the duty at +0.95 there from 0.888 to 0.880, and the reset pulse from 253 to 259 ps
 (bench `pfd`, schematic), with no slip to 0.95 cycle at any corner.

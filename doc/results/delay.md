@@ -6,25 +6,25 @@ typical:
 
 | figure | value |
 |---|---|
-| restore_ps | 536.745 |
-| pfd_ps | 106.332 |
-| dac_to_cco_ps | 945.701 |
-| step_slope_mhz | -22.5442 |
+| restore_ps | 537.16 |
+| pfd_ps | 105.452 |
+| dac_to_cco_ps | 945.831 |
+| step_slope_mhz | -22.544 |
 
 slow_cold:
 
 | figure | value |
 |---|---|
-| restore_ps | 776.261 |
-| pfd_ps | 170.064 |
-| dac_to_cco_ps | 1018.27 |
-| step_slope_mhz | -22.225 |
+| restore_ps | 776.272 |
+| pfd_ps | 169.725 |
+| dac_to_cco_ps | 1016.92 |
+| step_slope_mhz | -22.2284 |
 
 fast_hot:
 
 | figure | value |
 |---|---|
-| restore_ps | 416.878 |
-| pfd_ps | 73.7167 |
-| dac_to_cco_ps | 1020.18 |
-| step_slope_mhz | -23.1373 |
+| restore_ps | 417.788 |
+| pfd_ps | 72.8649 |
+| dac_to_cco_ps | 1014.94 |
+| step_slope_mhz | -23.1369 |

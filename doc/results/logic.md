@@ -7,51 +7,54 @@ typical:
 | figure | value |
 |---|---|
 | errors | 0 |
-| clk_to_out_ps | 331.865 |
-| clk_to_out_mean_ps | 326.423 |
-| skew_ps | 16.8123 |
-| cross_low_v | 0.540126 |
-| cross_high_v | 0.637656 |
-| glitch_v | 0.146886 |
-| clk_rise_ps | 59.402 |
-| clk_buf_ps | 69.6896 |
-| power_bank_uw | 82.8766 |
-| power_clock_uw | 42.6397 |
-| power_pfd_uw | 88.2953 |
-| power_uw | 213.812 |
+| clk_to_out_ps | 332.042 |
+| clk_to_out_mean_ps | 326.473 |
+| skew_ps | 16.8113 |
+| cross_low_v | 0.540133 |
+| cross_high_v | 0.63764 |
+| glitch_v | 0.147023 |
+| clk_rise_ps | 59.3775 |
+| clk_buf_ps | 69.7116 |
+| pfd_duty | 0.247866 |
+| power_bank_uw | 82.8956 |
+| power_clock_uw | 42.6318 |
+| power_pfd_uw | 41.8339 |
+| power_uw | 167.361 |
 
 slow_cold:
 
 | figure | value |
 |---|---|
 | errors | 0 |
-| clk_to_out_ps | 562.594 |
-| clk_to_out_mean_ps | 545.942 |
-| skew_ps | 27.127 |
-| cross_low_v | 0.478447 |
+| clk_to_out_ps | 562.595 |
+| clk_to_out_mean_ps | 545.933 |
+| skew_ps | 27.125 |
+| cross_low_v | 0.478457 |
 | cross_high_v | 0.582666 |
-| glitch_v | 0.107222 |
-| clk_rise_ps | 78.6222 |
-| clk_buf_ps | 101.509 |
-| power_bank_uw | 66.343 |
-| power_clock_uw | 33.9293 |
-| power_pfd_uw | 15.3929 |
-| power_uw | 115.665 |
+| glitch_v | 0.107372 |
+| clk_rise_ps | 78.6184 |
+| clk_buf_ps | 101.518 |
+| pfd_duty | -0.750484 |
+| power_bank_uw | 66.3458 |
+| power_clock_uw | 33.9223 |
+| power_pfd_uw | 31.0695 |
+| power_uw | 131.338 |
 
 fast_hot:
 
 | figure | value |
 |---|---|
 | errors | 0 |
-| clk_to_out_ps | 231.662 |
-| clk_to_out_mean_ps | 228.925 |
+| clk_to_out_ps | 231.639 |
+| clk_to_out_mean_ps | 228.872 |
 | skew_ps | 12.6484 |
-| cross_low_v | 0.609485 |
-| cross_high_v | 0.715509 |
-| glitch_v | 0.200455 |
-| clk_rise_ps | 46.5572 |
-| clk_buf_ps | 53.6722 |
-| power_bank_uw | 104.566 |
-| power_clock_uw | 52.9684 |
-| power_pfd_uw | 45.8126 |
-| power_uw | 203.347 |
+| cross_low_v | 0.60947 |
+| cross_high_v | 0.715527 |
+| glitch_v | 0.200882 |
+| clk_rise_ps | 46.547 |
+| clk_buf_ps | 53.6687 |
+| pfd_duty | -0.751236 |
+| power_bank_uw | 104.551 |
+| power_clock_uw | 52.9528 |
+| power_pfd_uw | 47.5022 |
+| power_uw | 205.006 |

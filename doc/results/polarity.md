@@ -6,6 +6,6 @@ typical:
 
 | figure | value |
 |---|---|
-| input_shift_mhz | -5.73842 |
-| unit_shift_mhz | 21.5659 |
+| input_shift_mhz | -5.67958 |
+| unit_shift_mhz | 21.5489 |
 | polarity_ok | 1 |
