@@ -45,7 +45,7 @@ The project's own review benches, recorded in doc/results/ by the make targets n
 
 | Bench | Figure | Plan or target | Where |
 |---|---|---|---|
-| Open-loop polarity (make polarity) | inp current moves CCO P by −5.74 MHz, a unit moves it by +21.6 MHz, sign chain holds | d = cB − cA | typical |
+| Open-loop polarity (make polarity) | inp current moves CCO P by −5.68 MHz, a unit moves it by +21.5 MHz, sign chain holds | d = cB − cA | typical |
 | Input-stage HD3, 596 kHz at −3 dBFS (make hd3) | −72.4 dBc typical, −71.6 dBc slow_hot | at most −68 dBc | typical, slow_hot |
 | SRO duty linearity, 200 MHz sw trains (make sro-linearity) | 1.02 to 1.19% | 0.5%, missed | typical, slow_cold, fast_hot |
 | Whole-loop delay (make delay and the logic and SRO benches) | about 3 ns, 0.5 Ts | 0.3 Ts, missed | typical |

@@ -31,7 +31,7 @@ signoff/matcid.toml`, schematic). It misses four numbers of the plan, none of th
 
 | Plan number | First cut | Run |
 |---|---|---|
-| Whole-loop delay at most 0.3 Ts | about 3 ns, 0.5 Ts: restorer 0.53 ns, PFD 0.1 ns, SRO switch 0.4 ns, SRO buffer 0.9 ns, clock to da 0.33 ns, DAC to CCO 0.95 ns | benches delay, sro_linearity and logic, typical |
+| Whole-loop delay at most 0.3 Ts | about 3 ns, 0.5 Ts: restorer 0.54 ns, PFD 0.1 ns, SRO switch 0.4 ns, SRO buffer 0.9 ns, clock to da 0.33 ns, DAC to CCO 0.95 ns | benches delay, sro_linearity and logic, typical |
 | SRO duty linearity 0.5% | 1.0 to 1.2% | bench sro_linearity, typical, slow_cold, fast_hot |
 | g from 0.55 to 0.75 at every corner | 0.552 to 0.797, above the target at fast_cold | bench loopgain, five corners |
 | Loop run under 5 minutes at one corner | 11 minutes at typical on one thread | bench loop, typical |
