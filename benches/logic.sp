@@ -278,14 +278,14 @@ let b = floor((first + (clocks - 1)*period)/dt)
 let power_bank_uw = -mean(i(vbank)[a,b])*2*half*1e6
 let power_clock_uw = -mean(i(vclock)[a,b])*2*half*1e6
 let power_pfd_uw = -mean(i(vpfd)[a,b])*2*half*1e6
-
-* pfd duty at a quarter-period lead: 0.25, or -0.75 where it starts with dn set, and +-1 where it is stuck
-let pfd_duty = mean(v(up)[a,b] - v(dn)[a,b])/(2*half)
-echo "pfd_duty = $&pfd_duty"
 let power_uw = power_bank_uw + power_clock_uw + power_pfd_uw
 echo "power_bank_uw = $&power_bank_uw"
 echo "power_clock_uw = $&power_clock_uw"
 echo "power_pfd_uw = $&power_pfd_uw"
 echo "power_uw = $&power_uw"
+
+* pfd duty at a quarter-period lead: 0.25, or -0.75 where it starts with dn set, and +-1 where it is stuck
+let pfd_duty = mean(v(up)[a,b] - v(dn)[a,b])/(2*half)
+echo "pfd_duty = $&pfd_duty"
 .endc
 .end

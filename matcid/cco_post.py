@@ -20,10 +20,14 @@ def pair_figures(f_p, f_n, fs=FS):
     return {"center_fs": mean / fs, "mismatch_pct": 100 * (f_p - f_n) / mean}
 
 
-def measure(folder, vddd):
-    waves = read_wrdata(Path(folder) / "cco.dat")
+def pair_frequencies(waves, vddd):
+    """(fP, fN) of the restored ring outputs ckp and ckn over WINDOW."""
     level = vddd / 2
-    f_p, f_n = (frequency(waves.time, waves[name], level, 0.1 * level, *WINDOW, 10) for name in ("ckp", "ckn"))
+    return tuple(frequency(waves.time, waves[name], level, 0.1 * level, *WINDOW, 10) for name in ("ckp", "ckn"))
+
+
+def measure(folder, vddd):
+    f_p, f_n = pair_frequencies(read_wrdata(Path(folder) / "cco.dat"), vddd)
     figures = pair_figures(f_p, f_n)
     figures["fp_mhz"], figures["fn_mhz"] = f_p / 1e6, f_n / 1e6
     return figures

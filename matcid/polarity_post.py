@@ -5,8 +5,7 @@ import sys
 from pathlib import Path
 
 from matcid import report
-from matcid.cco_post import WINDOW
-from matcid.frequency import frequency
+from matcid.cco_post import pair_frequencies
 from matcid.waves import read_wrdata
 
 
@@ -22,12 +21,8 @@ def polarity(base, more_input, b_unit):
 
 
 def measure(folder, vddd):
-    level = vddd / 2
-    pairs = []
-    for run in ("base", "input", "unit"):
-        waves = read_wrdata(Path(folder) / f"polarity_{run}.dat")
-        pairs.append(tuple(frequency(waves.time, waves[name], level, 0.1 * level, *WINDOW, 10) for name in ("ckp", "ckn")))
-    return polarity(*pairs)
+    runs = [read_wrdata(Path(folder) / f"polarity_{run}.dat") for run in ("base", "input", "unit")]
+    return polarity(*(pair_frequencies(waves, vddd) for waves in runs))
 
 
 def main():

@@ -15,11 +15,11 @@ typical:
 | glitch_v | 0.147023 |
 | clk_rise_ps | 59.3775 |
 | clk_buf_ps | 69.7116 |
-| pfd_duty | 0.247866 |
 | power_bank_uw | 82.8956 |
 | power_clock_uw | 42.6318 |
 | power_pfd_uw | 41.8339 |
 | power_uw | 167.361 |
+| pfd_duty | 0.247866 |
 
 slow_cold:
 
@@ -34,11 +34,11 @@ slow_cold:
 | glitch_v | 0.107372 |
 | clk_rise_ps | 78.6184 |
 | clk_buf_ps | 101.518 |
-| pfd_duty | -0.750484 |
 | power_bank_uw | 66.3458 |
 | power_clock_uw | 33.9223 |
 | power_pfd_uw | 31.0695 |
 | power_uw | 131.338 |
+| pfd_duty | -0.750484 |
 
 fast_hot:
 
@@ -53,8 +53,8 @@ fast_hot:
 | glitch_v | 0.200882 |
 | clk_rise_ps | 46.547 |
 | clk_buf_ps | 53.6687 |
-| pfd_duty | -0.751236 |
 | power_bank_uw | 104.551 |
 | power_clock_uw | 52.9528 |
 | power_pfd_uw | 47.5022 |
 | power_uw | 205.006 |
+| pfd_duty | -0.751236 |
