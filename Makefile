@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist loop test clean polarity hd3 sro-linearity delay pfd logic review
+.PHONY: all netlist loop test clean polarity hd3 sro-linearity delay pfd logic review steps mismatch headroom crossed
 
 all: netlist
 
@@ -61,5 +61,59 @@ logic: netlist
 
 review: polarity hd3 sro-linearity delay pfd logic
 
+# whole-loop runs, kept out of review for their length
+LOOP_COLUMNS = --columns=slips,peak_phase_cycles,code_error_pct,peak_up_cycles,peak_dn_cycles,mean_code,ideal_code
+
+steps: netlist
+	$(RECORD) "Loop steps at instants over one CCO period" doc/results/steps.md schematic steps build/review/steps $(LOOP_COLUMNS) -- \
+	  signoff sim benches/review.toml steps -j 8 --out build/review/steps
+
+mismatch: netlist
+	$(RECORD) "Loop on fixed-seed mismatch samples" doc/results/mismatch.md schematic mismatch build/review/mismatch $(LOOP_COLUMNS) -- \
+	  signoff sim benches/review.toml mismatch -j 8 --out build/review/mismatch
+
+# input path headroom at the five corners
+HEADROOM_COLUMNS = --columns=ring_node_v,input_node_v,tail_ua,sink_mv,input_cascode_mv,tail_cascode_mv,tail_mv,dac_source_mv,dac_cascode_mv
+
+headroom: netlist
+	$(RECORD) "Input path headroom" doc/results/headroom.md schematic headroom build/review/headroom $(HEADROOM_COLUMNS) -- \
+	  signoff sim benches/review.toml headroom --corner typical,slow_hot,slow_cold,fast_cold,fast_hot -j 5 --out build/review/headroom
+
+# block benches at the crossings of the supply, temperature and passive ranges, recorded with the rows they miss
+CROSSINGS = ss_high_supply_cold,ff_low_supply_cold,ff_low_supply_hot,ss_fast_passives,ff_slow_passives
+LOGIC_CROSSINGS = $(CROSSINGS),sf_low_supply_cold,fs_low_supply_cold
+
+crossed: netlist
+	@mkdir -p build/review/crossed
+	@status=0; for bench in headroom cco sro loopgain hd3 pfd logic; do \
+	  corners=$(CROSSINGS); case $$bench in pfd|logic) corners=$(LOGIC_CROSSINGS);; esac; \
+	  $(RECORD) "$$bench" build/review/crossed/$$bench.md schematic $$bench build/review/crossed/$$bench -- \
+	    signoff sim benches/crossed.toml $$bench --corner $$corners --samples 0 -j 8 --out build/review/crossed/$$bench \
+	    > build/review/crossed/$$bench.log 2>&1 || status=1; \
+	done; \
+	{ echo "# Block benches at the crossed corners"; echo; \
+	  echo "Made by \`make crossed\` (benches/crossed.toml), on the schematic. Rows of the specification at the crossings:"; echo; \
+	  grep -h '^row ' build/review/crossed/*.log | sed 's/^/- /'; echo; \
+	  for bench in headroom cco sro loopgain hd3 pfd logic; do sed -e '1s/^# /## /' -e '/^Made by/d' build/review/crossed/$$bench.md; echo; done; \
+	} > doc/results/crossed.md; exit $$status
+
 clean:
 	rm -rf build
+
+# drawn core: magic places and wires the kit's devices, klayout adds the resistor blocks
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout layout-png
+
+test: layout
+
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/cco_pair.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cco_pair.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s build/layout/cco_pair.gds || { tail -5 build/layout/magic.log; exit 1; }
+	klayout -zz -r layout/extblock.py -rd gds=build/layout/cco_pair.gds
+
+layout-png:
+	@test -s build/layout/cco_pair.gds || $(MAKE) layout
+	klayout -zz -r layout/render.py -rd gds=build/layout/cco_pair.gds -rd png=doc/cco_pair_layout.png

@@ -1,7 +1,7 @@
-MATCID CCO pair: centre frequency and P-N mismatch
+MATCID CCO pair: centre frequency, P-N mismatch and offset
 .include ../spice/dac.spice
 
-.param icm=12u
+.param icm=12u iin=4u tin=200n
 
 vvdd vdd 0 {vdd}
 vvddd vddd 0 {vddd}
@@ -15,20 +15,23 @@ xrp vddd 0 outp ckp ring_restore
 xrn vddd 0 outn ckn ring_restore
 xpfd vddd 0 ckp ckn up dn pfd
 
-* photodiodes
-ipdp inp 0 {icm}
+* photodiodes, Iin steps from zero to iin at tin for the pair's gain
+ipdp inp 0 pwl(0 {icm} {tin} {icm} {tin+1n} {icm+iin/2})
 cpdp inp 0 5p
 rpdp inp 0 100meg
-ipdn inn 0 {icm}
+ipdn inn 0 pwl(0 {icm} {tin} {icm} {tin+1n} {icm-iin/2})
 cpdn inn 0 5p
 rpdn inn 0 100meg
 
 .ic v(xcco.p2)=0 v(xcco.n2)=0
-* the bias resistor's model stops some runs with a time step too small at the default reltol
-.option method=gear reltol=1e-4
+.option method=gear
+.csparam iin={iin}
+.csparam tin={tin}
 .control
 save v(ckp) v(ckn)
-tran 20p 350n
+tran 50p 300n
+echo "iin = $&iin" > cco.par
+echo "t_input = $&tin" >> cco.par
 set wr_singlescale
 set wr_vecnames
 wrdata cco.dat v(ckp) v(ckn)

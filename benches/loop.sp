@@ -1,7 +1,7 @@
 MATCID loop: step response on transistors
 .include ../spice/matcid.spice
 
-.param step=0 icm=12u ts=6.25n tstep={32*ts}
+.param step=0 tdelay=0 icm=12u ts=6.25n tstep={32*ts+tdelay}
 
 vvdd vdd 0 {vdd}
 vvddd vddd 0 {vddd}
@@ -11,7 +11,7 @@ iiref iref 0 10u
 vclk clkpad 0 pulse(0 {vddd} {ts/2} 50p 50p {ts/2-50p} {ts})
 rclk clkpad clk 50
 
-* photodiodes, step of the differential current at 32 Ts
+* photodiodes, step of the differential current at 32 Ts plus tdelay
 ipdp inp 0 pwl(0 {icm} {tstep} {icm} {tstep+1n} {icm+step*10u})
 cpdp inp 0 5p
 rpdp inp 0 100meg
@@ -40,16 +40,19 @@ vpvdd pvdd 0 {vdd}
 rpvdd pvdd 0 1meg
 vpvddd pvddd 0 {vddd}
 rpvddd pvddd 0 1meg
+.csparam t_step={tstep}
+.csparam ts={ts}
+.csparam tstop={tstep+606.25n}
 
-* each ring starts from a defined state
-.ic v(xdut.xcco.p2)=0 v(xdut.xcco.n2)=0 v(xdut.xsa.n0)=0 v(xdut.xsb.n0)=0
+* each ring starts from a defined state, and the two rings of each pair from different stages, so the loop
+* does not meet the step at zero phase error
+.ic v(xdut.xcco.p2)=0 v(xdut.xcco.n4)=0 v(xdut.xsa.n0)=0 v(xdut.xsb.n3)=0
 * rshunt (1 pA at 1 V) gives the dynamic logic nodes a dc path; without it the operating point fails at slow_cold
-* at the default reltol the bias resistor's model stops some runs with a time step too small at iref
-.option method=gear rshunt=1e12 reltol=3e-4
+.option method=gear rshunt=1e12
 .control
 save v(xdut.clki) v(xdut.ckp) v(xdut.ckn) v(xdut.up) v(xdut.dn) v(da0) v(da1) v(da2) v(da3) v(da4)
 + v(db0) v(db1) v(db2) v(db3) v(db4) i(vvdd) i(vvddd) v(pstep) v(pvdd) v(pvddd) @n.xdut.xdac.xa0.xm1.nsg13_lv_pmos[ids] @n.xdut.xdac.xa1.xm1.nsg13_lv_pmos[ids] @n.xdut.xdac.xa2.xm1.nsg13_lv_pmos[ids] @n.xdut.xdac.xa3.xm1.nsg13_lv_pmos[ids] @n.xdut.xdac.xa4.xm1.nsg13_lv_pmos[ids] @n.xdut.xdac.xb0.xm1.nsg13_lv_pmos[ids] @n.xdut.xdac.xb1.xm1.nsg13_lv_pmos[ids] @n.xdut.xdac.xb2.xm1.nsg13_lv_pmos[ids] @n.xdut.xdac.xb3.xm1.nsg13_lv_pmos[ids] @n.xdut.xdac.xb4.xm1.nsg13_lv_pmos[ids]
-tran 100p 806.25n
+tran 100p $&tstop
 meas tran iu0 avg @n.xdut.xdac.xa0.xm1.nsg13_lv_pmos[ids] from=400n to=800n
 meas tran iu1 avg @n.xdut.xdac.xa1.xm1.nsg13_lv_pmos[ids] from=400n to=800n
 meas tran iu2 avg @n.xdut.xdac.xa2.xm1.nsg13_lv_pmos[ids] from=400n to=800n
@@ -68,8 +71,8 @@ echo "step = $&step" > loop.par
 echo "iu = $&iu" >> loop.par
 echo "vdd = $&supply" >> loop.par
 echo "vddd = $&supplyd" >> loop.par
-echo "t_step = 200e-9" >> loop.par
-echo "ts = 6.25e-9" >> loop.par
+echo "t_step = $&t_step" >> loop.par
+echo "ts = $&ts" >> loop.par
 let clk = v(xdut.clki)
 let ckp = v(xdut.ckp)
 let ckn = v(xdut.ckn)

@@ -24,8 +24,7 @@ cpdn inn 0 5p
 rpdn inn 0 100meg
 
 .ic v(xcco.p2)=0 v(xcco.n2)=0
-* the bias resistor's model stops some runs with a time step too small at the default reltol
-.option method=gear reltol=1e-4
+.option method=gear
 .control
 save v(ckp) v(ckn) @n.xdac.xa0.xm1.nsg13_lv_pmos[ids] @n.xdac.xb0.xm1.nsg13_lv_pmos[ids]
 set wr_singlescale

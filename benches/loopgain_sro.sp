@@ -30,9 +30,8 @@ xfb3 vddd 0 0 phb3 qb3 tspc_dff
 xfb4 vddd 0 0 phb4 qb4 tspc_dff
 
 .ic v(xsa.n0)=0 v(xsb.n0)=0
-* the bias resistor's model stops some runs with a time step too small at the default reltol, and rshunt
-* gives the unclocked sampler nodes a dc path, without which the operating point fails at slow_cold
-.option method=gear reltol=1e-4 rshunt=1e12
+* rshunt gives the unclocked sampler nodes a dc path, without which the operating point fails at slow_cold
+.option method=gear rshunt=1e12
 .control
 save v(pha0) v(phb0)
 set wr_singlescale

@@ -4,10 +4,12 @@ MATCID tails and DAC noise, input-referred
 .param icm=12u delta=0
 
 vvdd vdd 0 {vdd}
+* the pair has its own supply source, which carries both tails
+vvddc vddc 0 {vdd}
 vvddd vddd 0 {vddd}
 iiref iref 0 10u
 xbias vdd 0 iref vbc vbn vbs vbln vblp vbhn vbhp bias
-xcco vdd 0 iref vbc vbn vbs inp inn ringp ringn outp outn cco_pair
+xcco vddc 0 iref vbc vbn vbs inp inn ringp ringn outp outn cco_pair
 xdac vdd vddd 0 iref vbc 0 0 0 0 0 vddd vddd vddd vddd vddd 0 0 0 0 0 vddd vddd vddd vddd vddd ringp ringn dac
 xrp vddd 0 outp ckp ring_restore
 xrn vddd 0 outn ckn ring_restore
@@ -19,18 +21,26 @@ rpdp inp 0 100meg
 ipdn inn 0 {icm-delta}
 cpdn inn 0 5p
 rpdn inn 0 100meg
-iin inp inn dc 0 ac 1
+* the test source drives inp alone, so one ampere of it is one ampere of Iin = Ip - In. A source from inp to
+* inn would move Iin by two of its amperes.
+iin inp 0 dc 0 ac 1
 
 .ic v(xcco.p2)=0 v(xcco.n2)=0
-* the bias resistor's model stops some transients with a time step too small at the default reltol
-.option noisedetail method=gear reltol=1e-4
+.csparam icm_amps={icm}
+.option noisedetail method=gear
 .control
 op
-let tail = abs(@n.xcco.xmcp.nsg13_lv_pmos[ids])
+* ring current from terminal currents, since an extracted core has no device names: tail from the pair's supply,
+* input cascode from the photodiode and the sink, which mirrors the bias cell's sink master at 2:1
+let tail = abs(i(vvddc)) / 2
 let dac = abs(@n.xdac.xa0.xm1.nsg13_lv_pmos[ids]) + abs(@n.xdac.xa1.xm1.nsg13_lv_pmos[ids]) + abs(@n.xdac.xa2.xm1.nsg13_lv_pmos[ids]) + abs(@n.xdac.xa3.xm1.nsg13_lv_pmos[ids]) + abs(@n.xdac.xa4.xm1.nsg13_lv_pmos[ids])
-let input = abs(@n.xcco.xmip.nsg13_lv_nmos[ids])
+let input = icm_amps + 2 * abs(@n.xbias.xm3.nsg13_lv_nmos[ids])
 let ring_current = tail + dac - input
 echo "ring_current = $&ring_current" > noise.par
+let rpdp_ohm = @rpdp[resistance]
+let rpdn_ohm = @rpdn[resistance]
+echo "rpdp_ohm = $&rpdp_ohm" >> noise.par
+echo "rpdn_ohm = $&rpdn_ohm" >> noise.par
 noise v(ringp, ringn) iin lin 1 1e6 1e6 1
 setplot noise1
 print all > noise.txt

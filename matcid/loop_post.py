@@ -5,6 +5,7 @@ from pathlib import Path
 from matcid import MeasureError
 from matcid.codes import code_error_pct, ideal_code, mean_code, sample_codes, window
 from matcid.power import mean_power_mw
+from matcid.pulses import peak_phase
 from matcid.slips import count_slips
 from matcid.waves import read_params, read_wrdata, require
 
@@ -59,6 +60,10 @@ def measure(folder):
         MIN_CCO_EDGES,
     )
 
+    # widest PFD pulse after the step
+    peak = peak_phase(time, waves["v(ckp)"], waves["v(ckn)"], waves["v(up)"], waves["v(dn)"], t_step, level, band,
+                      MIN_CCO_EDGES)
+
     # supply power over the same clocks
     clocks = window(codes.clock_edges, t_step, FIRST_CLOCK, LAST_CLOCK)
     start = codes.clock_edges[clocks[0]]
@@ -68,12 +73,16 @@ def measure(folder):
     figures = {
         "code_error_pct": code_error_pct(mean, iin, iu),
         "slips": slips.count,
+        "peak_phase_cycles": peak.cycles,
         "power_mw": power,
         "mean_code": mean,
         "ideal_code": ideal,
         "iu_ua": iu * 1e6,
+        "peak_up_cycles": peak.up_cycles,
+        "peak_dn_cycles": peak.dn_cycles,
+        "cco_period_ns": peak.period * 1e9,
     }
-    return figures, slips.times
+    return figures, slips.times, peak
 
 
 def main():
@@ -82,7 +91,7 @@ def main():
         print("loop_post: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     try:
-        figures, slip_times = measure(folder)
+        figures, slip_times, peak = measure(folder)
     except (MeasureError, OSError) as error:
         print(f"loop_post: {error}", file=sys.stderr)
         return 1
@@ -91,6 +100,7 @@ def main():
         print(f"{name} = {value:.6g}")
     for instant in slip_times:
         print(f"loop_post: slip at {instant:.6g} s", file=sys.stderr)
+    print(f"loop_post: widest pulse on {peak.output.upper()} from {peak.start:.6g} s", file=sys.stderr)
     return 0
 
 

@@ -158,7 +158,8 @@ def test_known_run(run_folder):
 
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
-    assert list(values) == ["code_error_pct", "slips", "power_mw", "mean_code", "ideal_code", "iu_ua"]
+    assert list(values) == ["code_error_pct", "slips", "peak_phase_cycles", "power_mw", "mean_code", "ideal_code",
+                            "iu_ua", "peak_up_cycles", "peak_dn_cycles", "cco_period_ns"]
     assert values["mean_code"] == pytest.approx(1.125)
     assert values["ideal_code"] == pytest.approx(18 / 16.2, rel=1e-5)
     # (1.125 - 18/16.2) * 16.2 uA / 40 uA = 0.5625 %
@@ -166,11 +167,17 @@ def test_known_run(run_folder):
     assert values["slips"] == 0
     assert values["power_mw"] == pytest.approx(0.25 * VDD + 0.1 * VDDD, rel=1e-5)
     assert values["iu_ua"] == pytest.approx(8.1)
+    # UP from 100 ps after each P edge to 150 ps after the N edge, 1 ns later: 1.15 ns of a 5 ns period
+    assert values["peak_phase_cycles"] == pytest.approx(0.23, rel=1e-3)
+    assert values["peak_up_cycles"] == pytest.approx(0.23, rel=1e-3)
+    assert values["peak_dn_cycles"] == pytest.approx(0.03, rel=1e-2)
+    assert values["cco_period_ns"] == pytest.approx(5.0, rel=1e-6)
+    assert "widest pulse on UP" in result.stderr
 
 
 def test_negative_step(run_folder):
     edit(run_folder / "loop.par", lambda lines: ["step = -0.9"] + [line for line in lines if not line.startswith("step ")])
-    values, _ = measure(run_folder)
+    values, _, _ = measure(run_folder)
 
     assert values["ideal_code"] == pytest.approx(-18 / 16.2)
     assert values["code_error_pct"] == pytest.approx((1.125 + 18 / 16.2) * 16.2 / 40 * 100)
@@ -179,7 +186,7 @@ def test_negative_step(run_folder):
 def test_slip_after_the_step_is_counted(tmp_path):
     # an extra P edge 0.5 ns after an ordinary one, while UP is asserted
     write_run(tmp_path, extra_ckp=[0.3e-9 + CCO_PERIOD * 80 + 0.5e-9])
-    values, times = measure(tmp_path)
+    values, times, _ = measure(tmp_path)
 
     assert values["slips"] == 1
     np.testing.assert_allclose(times, [0.3e-9 + CCO_PERIOD * 80 + 0.5e-9], atol=1e-12)
@@ -187,7 +194,7 @@ def test_slip_after_the_step_is_counted(tmp_path):
 
 def test_slip_before_the_step_is_not_counted(tmp_path):
     write_run(tmp_path, extra_ckp=[0.3e-9 + CCO_PERIOD * 20 + 0.5e-9])
-    values, _ = measure(tmp_path)
+    values, _, _ = measure(tmp_path)
 
     assert values["slips"] == 0
 
@@ -213,7 +220,7 @@ def test_missing_file_fails(run_folder, monkeypatch, capsys, name):
     assert out == ""
 
 
-@pytest.mark.parametrize("vector", ["v(clk)", "v(dn)", "v(db4)", "i(vvddd)"])
+@pytest.mark.parametrize("vector", ["v(clk)", "v(up)", "v(dn)", "v(ckn)", "v(db4)", "i(vvddd)"])
 def test_missing_vector_fails(run_folder, monkeypatch, capsys, vector):
     def drop(lines):
         column = lines[0].split().index(vector)
@@ -228,7 +235,7 @@ def test_missing_vector_fails(run_folder, monkeypatch, capsys, vector):
     assert out == ""
 
 
-@pytest.mark.parametrize("name", ["iu", "t_step", "vddd"])
+@pytest.mark.parametrize("name", ["iu", "t_step", "vddd", "ts"])
 def test_missing_parameter_fails(run_folder, monkeypatch, capsys, name):
     edit(run_folder / "loop.par", lambda lines: [line for line in lines if not line.startswith(name + " ")])
     status, out, err = run_main(run_folder, monkeypatch, capsys)
@@ -259,3 +266,11 @@ def test_garbled_data_fails(run_folder, monkeypatch, capsys):
     assert status != 0
     assert ":501:" in err
     assert out == ""
+
+
+def test_later_step_moves_the_window(run_folder):
+    # a step 3 ns later starts the window one clock later, so it takes in the -4 of clock 128 for the 1 of clock 64
+    edit(run_folder / "loop.par", lambda lines: [line for line in lines if not line.startswith("t_step ")] + [f"t_step = {T_STEP + 3e-9}"])
+    values, _, _ = measure(run_folder)
+
+    assert values["mean_code"] == pytest.approx(67 / 64)

@@ -15,37 +15,37 @@ C {opin.sym} -400 -460 0 0 {name=p8 lab=vblp}
 C {opin.sym} -400 -440 0 0 {name=p9 lab=vbhn}
 C {opin.sym} -400 -420 0 0 {name=p10 lab=vbhp}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=3u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=s1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=iref}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=iref}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {reference diode, the tails and dac units mirror it at 2.25 and 0.4} 60 -45 0 0 0.2 0.2 {}
+T {reference diode, tails mirror it at 4.5 and dac units at 0.8} 60 -45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=M2 l=3u w=18u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 -30 0 1 {name=l5 lab=vdd}
+C {lab_pin.sym} 520 -30 0 1 {name=l5 lab=s2}
 C {lab_pin.sym} 480 0 0 0 {name=l6 lab=iref}
 C {lab_pin.sym} 520 30 0 1 {name=l7 lab=vbn}
 C {lab_pin.sym} 520 0 0 1 {name=l8 lab=vdd}
 T {9 uA into the sink master} 560 -45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=M3 l=4u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=M3 l=8u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=l9 lab=vbn}
 C {lab_pin.sym} 980 0 0 0 {name=l10 lab=vbn}
 C {lab_pin.sym} 1020 30 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 1020 0 0 1 {name=l12 lab=vss}
 T {sink master at the input sink density} 1060 -45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=M4 l=4u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=M4 l=8u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l13 lab=vbc}
 C {lab_pin.sym} 1480 0 0 0 {name=l14 lab=vbn}
 C {lab_pin.sym} 1520 30 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 1520 0 0 1 {name=l16 lab=vss}
 T {4.5 uA for the cascode gate} 1560 -45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=M5 l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=M5 l=0.85u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} -20 300 0 0 {name=l18 lab=vbc}
 C {lab_pin.sym} 20 330 0 1 {name=l19 lab=vbc}
 C {lab_pin.sym} 20 300 0 1 {name=l20 lab=vdd}
-T {cascode gate diode, small so the sources keep about 0.2 V} 60 255 0 0 0.2 0.2 {}
+T {cascode gate diode, leaves the tails 0.25 to 0.35 V at every corner} 60 255 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 300 0 0 {name=M6 l=3u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 270 0 1 {name=l21 lab=vdd}
+C {lab_pin.sym} 520 270 0 1 {name=l21 lab=s6}
 C {lab_pin.sym} 480 300 0 0 {name=l22 lab=iref}
 C {lab_pin.sym} 520 330 0 1 {name=l23 lab=vbs}
 C {lab_pin.sym} 520 300 0 1 {name=l24 lab=vdd}
@@ -56,10 +56,6 @@ C {lab_pin.sym} 980 300 0 0 {name=l26 lab=vbs}
 C {lab_pin.sym} 1020 330 0 1 {name=l27 lab=sr}
 C {lab_pin.sym} 1020 300 0 1 {name=l28 lab=vss}
 T {replica of the input cascode at its density} 1060 255 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1500 300 0 0 {name=R1 w=0.5u l=18.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1500 270 0 1 {name=l29 lab=sr}
-C {lab_pin.sym} 1500 330 0 1 {name=l30 lab=vss}
-T {60 kohm, puts the input nodes near 0.3 V} 1560 255 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 600 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 0 570 0 1 {name=l31 lab=vbc}
 C {lab_pin.sym} 0 630 0 1 {name=l32 lab=vss}
@@ -73,7 +69,7 @@ C {lab_pin.sym} 1000 570 0 1 {name=l35 lab=vbs}
 C {lab_pin.sym} 1000 630 0 1 {name=l36 lab=vss}
 T {bias wire} 1060 555 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 600 0 0 {name=M8 l=3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 570 0 1 {name=l37 lab=vdd}
+C {lab_pin.sym} 1520 570 0 1 {name=l37 lab=s8}
 C {lab_pin.sym} 1480 600 0 0 {name=l38 lab=iref}
 C {lab_pin.sym} 1520 630 0 1 {name=l39 lab=vbln}
 C {lab_pin.sym} 1520 600 0 1 {name=l40 lab=vdd}
@@ -85,7 +81,7 @@ C {lab_pin.sym} 20 930 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 20 900 0 1 {name=l44 lab=vss}
 T {sro low n master, 1:1 with the ring's starving device} 60 855 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 900 0 0 {name=M10 l=3u w=10.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 870 0 1 {name=l45 lab=vdd}
+C {lab_pin.sym} 520 870 0 1 {name=l45 lab=s10}
 C {lab_pin.sym} 480 900 0 0 {name=l46 lab=iref}
 C {lab_pin.sym} 520 930 0 1 {name=l47 lab=vbhn}
 C {lab_pin.sym} 520 900 0 1 {name=l48 lab=vdd}
@@ -136,3 +132,39 @@ C {sg13g2_pr/cap_cpara.sym} 1000 1500 0 0 {name=C7 model=cparasitic C=10f spicep
 C {lab_pin.sym} 1000 1470 0 1 {name=l75 lab=vbhp}
 C {lab_pin.sym} 1000 1530 0 1 {name=l76 lab=vss}
 T {bias wire} 1060 1455 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 300 0 0 {name=M16 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 270 0 1 {name=l_M16_d lab=sr}
+C {lab_pin.sym} 1480 300 0 0 {name=l_M16_g lab=sr}
+C {lab_pin.sym} 1520 330 0 1 {name=l_M16_s lab=vss}
+C {lab_pin.sym} 1520 300 0 1 {name=l_M16_b lab=vss}
+T {sets the input nodes one Vgs above ground, which tracks the ring node} 1560 255 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 0 0 0 {name=R1 w=1u l=18.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 -30 0 1 {name=l_R1_a lab=vdd}
+C {lab_pin.sym} 2000 30 0 1 {name=l_R1_b lab=s1}
+T {degeneration, 50 mV at every mirror on iref} 2060 -45 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 300 0 0 {name=R2 w=1u l=20.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 270 0 1 {name=l_R2_a lab=vdd}
+C {lab_pin.sym} 2000 330 0 1 {name=l_R2_b lab=s2}
+C {sg13g2_pr/rppd.sym} 2000 600 0 0 {name=R6 w=1u l=36.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 570 0 1 {name=l_R6_a lab=vdd}
+C {lab_pin.sym} 2000 630 0 1 {name=l_R6_b lab=s6}
+C {sg13g2_pr/rppd.sym} 2000 900 0 0 {name=R8 w=0.5u l=45.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 870 0 1 {name=l_R8_a lab=vdd}
+C {lab_pin.sym} 2000 930 0 1 {name=l_R8_b lab=s8}
+C {sg13g2_pr/rppd.sym} 2000 1200 0 0 {name=R10 w=1u l=36u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 1170 0 1 {name=l_R10_a lab=vdd}
+C {lab_pin.sym} 2000 1230 0 1 {name=l_R10_b lab=s10}
+C {sg13g2_pr/cap_cmim.sym} 2500 0 0 0 {name=C8 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 2500 -30 0 1 {name=l_C8_a lab=vdd}
+C {lab_pin.sym} 2500 30 0 1 {name=l_C8_b lab=iref}
+T {decoupling, about 0.6 pF each, so that the two rings do not pull each other through the shared gates} 2560 -45 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2500 300 0 0 {name=C9 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 2500 270 0 1 {name=l_C9_a lab=vdd}
+C {lab_pin.sym} 2500 330 0 1 {name=l_C9_b lab=vbc}
+C {sg13g2_pr/cap_cmim.sym} 2500 600 0 0 {name=C10 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 2500 570 0 1 {name=l_C10_a lab=vbs}
+C {lab_pin.sym} 2500 630 0 1 {name=l_C10_b lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2500 900 0 0 {name=C11 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 2500 870 0 1 {name=l_C11_a lab=vbn}
+C {lab_pin.sym} 2500 930 0 1 {name=l_C11_b lab=vss}

@@ -17,29 +17,29 @@ C {iopin.sym} -400 -420 0 0 {name=p10 lab=ringn}
 C {opin.sym} -400 -400 0 0 {name=p11 lab=outp}
 C {opin.sym} -400 -380 0 0 {name=p12 lab=outn}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MTP l=3u w=90u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=sp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=tp}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {tail P, 45 uA, l=3u and wide for vdsat near 0.2 V, flicker and matching} 60 -45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=MCP l=0.5u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tail P, 45 uA, l=3u for flicker and matching} 60 -45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=MCP l=0.5u w=80u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 1 {name=l5 lab=tp}
 C {lab_pin.sym} 480 0 0 0 {name=l6 lab=vbc}
 C {lab_pin.sym} 520 30 0 1 {name=l7 lab=ringp}
 C {lab_pin.sym} 520 0 0 1 {name=l8 lab=vdd}
-T {tail cascode P, wide so vdsat stays near 0.14 V at slow corners} 560 -45 0 0 0.2 0.2 {}
+T {tail cascode P, wide for 0.15 V vdsat at slow_hot} 560 -45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MIP l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=l9 lab=ringp}
 C {lab_pin.sym} 980 0 0 0 {name=l10 lab=vbs}
 C {lab_pin.sym} 1020 30 0 1 {name=l11 lab=inp}
 C {lab_pin.sym} 1020 0 0 1 {name=l12 lab=vss}
 T {input cascode P, 30 uA near weak inversion for low input impedance} 1060 -45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MSP l=4u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MSP l=8u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l13 lab=inp}
 C {lab_pin.sym} 1480 0 0 0 {name=l14 lab=vbn}
 C {lab_pin.sym} 1520 30 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 1520 0 0 1 {name=l16 lab=vss}
-T {input sink P, 18 uA, long l for output resistance and flicker} 1560 -45 0 0 0.2 0.2 {}
+T {input sink P, 18 uA, long and large for matching and flicker} 1560 -45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MRPP1 l=0.3u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l17 lab=ringp}
 C {lab_pin.sym} -20 300 0 0 {name=l18 lab=outp}
@@ -95,57 +95,25 @@ C {lab_pin.sym} 520 870 0 1 {name=l53 lab=outp}
 C {lab_pin.sym} 480 900 0 0 {name=l54 lab=p5}
 C {lab_pin.sym} 520 930 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 520 900 0 1 {name=l56 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 900 0 0 {name=CTP model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1000 870 0 1 {name=l57 lab=tp}
-C {lab_pin.sym} 1000 930 0 1 {name=l58 lab=vss}
-T {tail drain wire} 1060 855 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 900 0 0 {name=CRP model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1500 870 0 1 {name=l59 lab=ringp}
-C {lab_pin.sym} 1500 930 0 1 {name=l60 lab=vss}
-T {ring node wire to tail, cascode and dac} 1560 855 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1200 0 0 {name=CIP model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 1170 0 1 {name=l61 lab=inp}
-C {lab_pin.sym} 0 1230 0 1 {name=l62 lab=vss}
-T {input wire} 60 1155 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 500 1200 0 0 {name=CWPoutp model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 500 1170 0 1 {name=l63 lab=outp}
-C {lab_pin.sym} 500 1230 0 1 {name=l64 lab=vss}
-T {ring stage wire} 560 1155 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 1200 0 0 {name=CWPp2 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1000 1170 0 1 {name=l65 lab=p2}
-C {lab_pin.sym} 1000 1230 0 1 {name=l66 lab=vss}
-T {ring stage wire} 1060 1155 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 1200 0 0 {name=CWPp3 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1500 1170 0 1 {name=l67 lab=p3}
-C {lab_pin.sym} 1500 1230 0 1 {name=l68 lab=vss}
-T {ring stage wire} 1560 1155 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1500 0 0 {name=CWPp4 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 0 1470 0 1 {name=l69 lab=p4}
-C {lab_pin.sym} 0 1530 0 1 {name=l70 lab=vss}
-T {ring stage wire} 60 1455 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 500 1500 0 0 {name=CWPp5 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 500 1470 0 1 {name=l71 lab=p5}
-C {lab_pin.sym} 500 1530 0 1 {name=l72 lab=vss}
-T {ring stage wire} 560 1455 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1500 0 0 {name=MTN l=3u w=90u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 1470 0 1 {name=l73 lab=vdd}
+C {lab_pin.sym} 1020 1470 0 1 {name=l73 lab=sn}
 C {lab_pin.sym} 980 1500 0 0 {name=l74 lab=vbp}
 C {lab_pin.sym} 1020 1530 0 1 {name=l75 lab=tn}
 C {lab_pin.sym} 1020 1500 0 1 {name=l76 lab=vdd}
-T {tail N, 45 uA, l=3u and wide for vdsat near 0.2 V, flicker and matching} 1060 1455 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1500 0 0 {name=MCN l=0.5u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tail N} 1060 1455 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1500 0 0 {name=MCN l=0.5u w=80u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 1470 0 1 {name=l77 lab=tn}
 C {lab_pin.sym} 1480 1500 0 0 {name=l78 lab=vbc}
 C {lab_pin.sym} 1520 1530 0 1 {name=l79 lab=ringn}
 C {lab_pin.sym} 1520 1500 0 1 {name=l80 lab=vdd}
-T {tail cascode N, wide so vdsat stays near 0.14 V at slow corners} 1560 1455 0 0 0.2 0.2 {}
+T {tail cascode N} 1560 1455 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MIN l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1770 0 1 {name=l81 lab=ringn}
 C {lab_pin.sym} -20 1800 0 0 {name=l82 lab=vbs}
 C {lab_pin.sym} 20 1830 0 1 {name=l83 lab=inn}
 C {lab_pin.sym} 20 1800 0 1 {name=l84 lab=vss}
 T {input cascode N, 30 uA near weak inversion for low input impedance} 60 1755 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1800 0 0 {name=MSN l=4u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1800 0 0 {name=MSN l=8u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 1770 0 1 {name=l85 lab=inn}
 C {lab_pin.sym} 480 1800 0 0 {name=l86 lab=vbn}
 C {lab_pin.sym} 520 1830 0 1 {name=l87 lab=vss}
@@ -206,35 +174,12 @@ C {lab_pin.sym} 1520 2370 0 1 {name=l125 lab=outn}
 C {lab_pin.sym} 1480 2400 0 0 {name=l126 lab=n5}
 C {lab_pin.sym} 1520 2430 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 1520 2400 0 1 {name=l128 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 2700 0 0 {name=CTN model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 0 2670 0 1 {name=l129 lab=tn}
-C {lab_pin.sym} 0 2730 0 1 {name=l130 lab=vss}
-T {tail drain wire} 60 2655 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 500 2700 0 0 {name=CRN model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 500 2670 0 1 {name=l131 lab=ringn}
-C {lab_pin.sym} 500 2730 0 1 {name=l132 lab=vss}
-T {ring node wire to tail, cascode and dac} 560 2655 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 2700 0 0 {name=CIN model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1000 2670 0 1 {name=l133 lab=inn}
-C {lab_pin.sym} 1000 2730 0 1 {name=l134 lab=vss}
-T {input wire} 1060 2655 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 2700 0 0 {name=CWNoutn model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1500 2670 0 1 {name=l135 lab=outn}
-C {lab_pin.sym} 1500 2730 0 1 {name=l136 lab=vss}
-T {ring stage wire} 1560 2655 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 3000 0 0 {name=CWNn2 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 0 2970 0 1 {name=l137 lab=n2}
-C {lab_pin.sym} 0 3030 0 1 {name=l138 lab=vss}
-T {ring stage wire} 60 2955 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 500 3000 0 0 {name=CWNn3 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 500 2970 0 1 {name=l139 lab=n3}
-C {lab_pin.sym} 500 3030 0 1 {name=l140 lab=vss}
-T {ring stage wire} 560 2955 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 3000 0 0 {name=CWNn4 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1000 2970 0 1 {name=l141 lab=n4}
-C {lab_pin.sym} 1000 3030 0 1 {name=l142 lab=vss}
-T {ring stage wire} 1060 2955 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 3000 0 0 {name=CWNn5 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1500 2970 0 1 {name=l143 lab=n5}
-C {lab_pin.sym} 1500 3030 0 1 {name=l144 lab=vss}
-T {ring stage wire} 1560 2955 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/rppd.sym} 2000 0 0 0 {name=RTP w=4u l=16u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 -30 0 1 {name=l_RTP_a lab=vdd}
+C {lab_pin.sym} 2000 30 0 1 {name=l_RTP_b lab=sp}
+T {degeneration P, 50 mV at 45 uA, cuts the tail noise by a quarter} 2060 -45 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 1500 0 0 {name=RTN w=4u l=16u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 1470 0 1 {name=l_RTN_a lab=vdd}
+C {lab_pin.sym} 2000 1530 0 1 {name=l_RTN_b lab=sn}
+T {degeneration N} 2060 1455 0 0 0.2 0.2 {}

@@ -14,24 +14,24 @@ C {ipin.sym} -400 -480 0 0 {name=p7 lab=selb}
 C {iopin.sym} -400 -460 0 0 {name=p8 lab=outp}
 C {iopin.sym} -400 -440 0 0 {name=p9 lab=outn}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=3u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=s0}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=s}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
 T {unit source, 8 uA at the tail current density} 60 -45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=M2 l=0.5u w=11.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=M2 l=0.5u w=22.8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 1 {name=l5 lab=s}
 C {lab_pin.sym} 480 0 0 0 {name=l6 lab=vbc}
 C {lab_pin.sym} 520 30 0 1 {name=l7 lab=c}
 C {lab_pin.sym} 520 0 0 1 {name=l8 lab=vdd}
-T {cascode at the tail cascode density} 560 -45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=M3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cascode, wide so the unit source keeps its headroom} 560 -45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=l9 lab=c}
 C {lab_pin.sym} 980 0 0 0 {name=l10 lab=gp}
 C {lab_pin.sym} 1020 30 0 1 {name=l11 lab=outp}
 C {lab_pin.sym} 1020 0 0 1 {name=l12 lab=vdd}
-T {switch to outp, on while sel is high} 1060 -45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=M4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {switch to outp, on while sel is high, small for less kick into the ring node} 1060 -45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l13 lab=c}
 C {lab_pin.sym} 1480 0 0 0 {name=l14 lab=gn}
 C {lab_pin.sym} 1520 30 0 1 {name=l15 lab=outn}
@@ -74,3 +74,8 @@ C {sg13g2_pr/cap_cpara.sym} 1500 600 0 0 {name=C4 model=cparasitic C=1f spicepre
 C {lab_pin.sym} 1500 570 0 1 {name=l39 lab=gn}
 C {lab_pin.sym} 1500 630 0 1 {name=l40 lab=vss}
 T {driver wire} 1560 555 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/rppd.sym} 2000 0 0 0 {name=R1 w=2u l=45.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 -30 0 1 {name=l_R1_a lab=vdd}
+C {lab_pin.sym} 2000 30 0 1 {name=l_R1_b lab=s0}
+T {degeneration, 50 mV at 8 uA for noise and matching} 2060 -45 0 0 0.2 0.2 {}
