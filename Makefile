@@ -48,7 +48,7 @@ sro-linearity: netlist
 	  signoff sim benches/review.toml sro_linearity --corner typical,slow_cold,fast_hot -j 3 --out build/review/sro_linearity
 
 delay: netlist
-	$(RECORD) "Loop delay of restorer, PFD and DAC to CCO" doc/results/delay.md schematic delay build/review/delay -- \
+	$(RECORD) "Whole-loop delay by stage" doc/results/delay.md schematic delay build/review/delay -- \
 	  signoff sim benches/review.toml delay --corner typical,slow_cold,fast_hot -j 3 --out build/review/delay
 
 pfd: netlist

@@ -51,12 +51,12 @@ reset
 tran 50p 1.205u
 let vm = v(mid)[0]
 let phase = abs(ringphase(v(xs.n0), v(xs.n1), v(xs.n2), v(xs.n3), v(xs.n4), vm))
-meas tran p1 find phase at=200n
-meas tran p2 find phase at=1.2u
-meas tran isupply avg i(vs) from=200n to=1.2u
-let fmean = (p2 - p1)/1u
+meas tran p1_d$p find phase at=200n
+meas tran p2_d$p find phase at=1.2u
+meas tran isupply_d$p avg i(vs) from=200n to=1.2u
+let fmean = (p2_d$p - p1_d$p)/1u
 let fmean_mhz = fmean/1e6
-let idd_ua = isupply*1e6
+let idd_ua = isupply_d$p*1e6
 echo "f_mhz_d$p = $&fmean_mhz"
 echo "idd_ua_d$p = $&idd_ua"
 set fmeans = ( $fmeans $&fmean )

@@ -56,18 +56,30 @@ A planted fault (tests/faults/fault_layout.patch) draws one tail finger of side 
 
 ## Results
 
-From one `signoff run signoff/cco_pair.toml -j 2` on the layout and schematic as they stand in the table of the
-script. It took 26 minutes, nearly all of it in the 24 samples of the core bench.
+From one `signoff run signoff/cco_pair.toml -j 3` on the layout and schematic as they stand in the table of the
+script. It took 5.6 minutes, 5.4 of them in the 24 samples of the core bench.
 
 | Check | Result | View |
 |---|---|---|
 | DRC, kit KLayout deck | 0 errors | layout |
 | LVS, Magic and netgen | match | layout against build/netlist/cco_pair.spice |
 | Area | 14,961 um² | layout |
-| Wiring capacitance | 863 fF | extracted |
-| core_mismatch, core bench, typical | sigma 0.0088% of 24 fixed-seed samples (limit 1%) | extracted |
+| Wiring capacitance | 856 fF | extracted |
+| Capacitance between the sides | 4.8 fF in all, at most 1.1 fF between two nets | extracted |
+| core_mismatch, core bench, typical | sigma 0.238% of 24 fixed-seed samples (limit 1%) | extracted |
 | fault_layout | caught by LVS (tail P 85u, tail N 95u against 90u) | layout |
 
-The two rings share vbc and vbs, which the bench feeds from diodes of the bias cell's size, and their drains on the
-ring nodes couple each ring into the other through these lines. The rings then pull towards a common frequency, so
-the bench reads the pair's mismatch with that pulling included.
+The core bench read these figures at typical over the same 24 fixed-seed samples, on the extracted view and on the
+schematic (`signoff sim signoff/cco_pair.toml core --corner typical`, with `--schematic` for the second).
+
+| Figure | Extracted | Schematic |
+|---|---|---|
+| mismatch_pct, sigma | 0.238% | 0.350% |
+| mismatch_pct, range | -0.63% to 0.35% | -0.83% to 0.69% |
+| kcco_mhz_per_ua | 2.79 to 2.82 | 2.90 to 2.96 |
+| step_expected_pct | 0.679 to 0.690 | 0.660 to 0.675 |
+| step_measured_pct | 0.666 to 0.691 | 0.652 to 0.674 |
+| pull_error, largest | 2.1% | 1.7% |
+
+Every sample followed the forced step to within 2.1% of the change its own gain predicts, so the lower sigma of the
+extracted view does not come from pulling.
