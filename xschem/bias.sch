@@ -92,24 +92,24 @@ C {lab_pin.sym} 980 900 0 0 {name=l50 lab=vbhn}
 C {lab_pin.sym} 1020 930 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 1020 900 0 1 {name=l52 lab=vss}
 T {sro switched n master, 1:1 with the ring's starving device} 1060 855 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 900 0 0 {name=M12 l=4u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 900 0 0 {name=M12 l=8u w=4.17u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 870 0 1 {name=l53 lab=vblp}
 C {lab_pin.sym} 1480 900 0 0 {name=l54 lab=vbn}
 C {lab_pin.sym} 1520 930 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 1520 900 0 1 {name=l56 lab=vss}
-T {1.8 uA out of the sro low p master, 0.9 of the n current for even edges} 1560 855 0 0 0.2 0.2 {}
+T {sro low p master feed, l=8u like the sink master it mirrors} 1560 855 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=M13 l=1u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} -20 1200 0 0 {name=l58 lab=vblp}
 C {lab_pin.sym} 20 1230 0 1 {name=l59 lab=vblp}
 C {lab_pin.sym} 20 1200 0 1 {name=l60 lab=vdd}
 T {sro low p master} 60 1155 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1200 0 0 {name=M14 l=4u w=6.33u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1200 0 0 {name=M14 l=8u w=11u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 1170 0 1 {name=l61 lab=vbhp}
 C {lab_pin.sym} 480 1200 0 0 {name=l62 lab=vbn}
 C {lab_pin.sym} 520 1230 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 520 1200 0 1 {name=l64 lab=vss}
-T {4.75 uA out of the sro switched p master, 0.93 of the n current} 560 1155 0 0 0.2 0.2 {}
+T {sro switched p master feed, sized for 0.9 of the n current at typical} 560 1155 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1200 0 0 {name=M15 l=1u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 1170 0 1 {name=l65 lab=vdd}
 C {lab_pin.sym} 980 1200 0 0 {name=l66 lab=vbhp}
