@@ -24,7 +24,7 @@ cpdn inn 0 5p
 rpdn inn 0 100meg
 
 .ic v(xcco.p2)=0 v(xcco.n2)=0
-.option method=gear
+.option method=gear rshunt=1e12
 .csparam iin={iin}
 .csparam tin={tin}
 .control

@@ -139,20 +139,20 @@ C {lab_pin.sym} 1480 300 0 0 {name=l_M16_g lab=sr}
 C {lab_pin.sym} 1520 330 0 1 {name=l_M16_s lab=vss}
 C {lab_pin.sym} 1520 300 0 1 {name=l_M16_b lab=vss}
 T {sets the input nodes one Vgs above ground, which tracks the ring node} 1560 255 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 0 0 0 {name=R1 w=1u l=18.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 0 0 0 {name=R1 w=1u l=18.3u model=rppd body=vdd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 -30 0 1 {name=l_R1_a lab=vdd}
 C {lab_pin.sym} 2000 30 0 1 {name=l_R1_b lab=s1}
 T {degeneration, 50 mV at every mirror on iref} 2060 -45 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 300 0 0 {name=R2 w=1u l=20.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 300 0 0 {name=R2 w=1u l=20.4u model=rppd body=vdd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 270 0 1 {name=l_R2_a lab=vdd}
 C {lab_pin.sym} 2000 330 0 1 {name=l_R2_b lab=s2}
-C {sg13g2_pr/rppd.sym} 2000 600 0 0 {name=R6 w=1u l=36.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 600 0 0 {name=R6 w=1u l=36.6u model=rppd body=vdd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 570 0 1 {name=l_R6_a lab=vdd}
 C {lab_pin.sym} 2000 630 0 1 {name=l_R6_b lab=s6}
-C {sg13g2_pr/rppd.sym} 2000 900 0 0 {name=R8 w=0.5u l=45.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 900 0 0 {name=R8 w=0.5u l=45.6u model=rppd body=vdd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 870 0 1 {name=l_R8_a lab=vdd}
 C {lab_pin.sym} 2000 930 0 1 {name=l_R8_b lab=s8}
-C {sg13g2_pr/rppd.sym} 2000 1200 0 0 {name=R10 w=1u l=36u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 1200 0 0 {name=R10 w=1u l=36u model=rppd body=vdd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 1170 0 1 {name=l_R10_a lab=vdd}
 C {lab_pin.sym} 2000 1230 0 1 {name=l_R10_b lab=s10}
 C {sg13g2_pr/cap_cmim.sym} 2500 0 0 0 {name=C8 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}

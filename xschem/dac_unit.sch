@@ -75,7 +75,7 @@ C {lab_pin.sym} 1500 570 0 1 {name=l39 lab=gn}
 C {lab_pin.sym} 1500 630 0 1 {name=l40 lab=vss}
 T {driver wire} 1560 555 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rppd.sym} 2000 0 0 0 {name=R1 w=2u l=45.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 0 0 0 {name=R1 w=2u l=45.6u model=rppd body=vdd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 -30 0 1 {name=l_R1_a lab=vdd}
 C {lab_pin.sym} 2000 30 0 1 {name=l_R1_b lab=s0}
 T {degeneration, 50 mV at 8 uA for noise and matching} 2060 -45 0 0 0.2 0.2 {}

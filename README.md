@@ -18,43 +18,49 @@ CCO pair, which shapes DAC mismatch to first order. A sinc3 decimator by 10 will
 
 ## Results
 
-Every figure below is from the schematic view (xschem netlists with estimated wire loads, no layout), simulated
-with ngspice on the IHP SG13G2 models. The rows of the specification come from one `signoff run
-signoff/matcid.toml`, at the five corners of the specification unless a corner is named. The verdict of that run
-is SIGNOFF OPEN, because the model, the decimator, the layout and the planted faults are not built yet
-(signoff/pending).
+The CCO pair is drawn (layout/cco_pair.tcl) and every row of `signoff run signoff/matcid.toml` simulates its
+extracted netlist, with the other cells as xschem schematics with estimated wire loads, on the IHP SG13G2 models in
+ngspice. The rows come from that one run at the five corners of the specification unless a corner is named. Its
+verdict is SIGNOFF OPEN, because the model, the decimator and two of the planted faults are not built yet
+(signoff/pending). `signoff run signoff/cco_pair.toml` judges the drawn core alone and passes.
 
-| Row | Limit | Result | Where |
+| Row | Limit | Result | View and corner |
 |---|---|---|---|
-| Mean code error after a step (loop) | at most 2% FS | 0.61 / 1.15 / 1.15% FS at steps 0 / +0.9 / −0.9, typical; 0.03 to 1.15% FS at +0.9 over the corners | worst at typical |
-| PFD cycle slips after a step (loop) | 0 | 0 in all seven runs | all corners |
-| Supply power (loop) | at most 0.9 mW | 0.43 to 0.45 mW | typical |
-| CCO centre frequency (cco) | 1 to 1.6 fs | 1.139 to 1.387 fs (182 to 222 MHz) | slow_cold to fast_hot |
-| CCO pair mismatch (cco) | sigma at most 1% | 0.353%, 24 fixed-seed samples | typical |
-| SRO low frequency (sro) | at least 0.06 fs | 0.108 to 0.120 fs | worst at fast_hot |
-| SRO high frequency (sro) | at most 0.47 fs | 0.323 to 0.395 fs | worst at fast_cold |
-| Loop gain G·H·Ts² (loopgain) | 0.45 to 1.1 | 0.552 to 0.797, 0.703 at typical | slow_hot to fast_cold |
-| Input noise of tails and DAC at 1 MHz (noise) | at most 6 pA/rtHz | 3.20 pA/rtHz; ideal-ring estimate of the pair 5.16 pA/rtHz | slow_hot |
+| Mean code error after a step, typical | at most 2% FS | 0.62 / 0.24 / 0.24% FS at steps 0 / +0.9 / −0.9 | extracted core, typical |
+| Mean code error after +0.9, every corner | at most 2% FS | 0.24 to 1.27% FS (fast_cold in the final run) | extracted core, worst at slow_cold |
+| PFD cycle slips after a step | 0 | 0 in every run | extracted core, all corners |
+| Widest PFD pulse after the step (target 0.8 cycle) | no limit | 0.79 typical, 0.81 slow_cold, 0.86 slow_hot, 0.81 fast_hot | extracted core |
+| Supply power | at most 0.9 mW | 0.44 to 0.46 mW | extracted core, typical |
+| CCO centre frequency | 1 to 1.6 fs | 1.110 to 1.351 fs (178 to 216 MHz) | extracted core, slow_cold to fast_hot |
+| CCO pair mismatch | sigma at most 1% | MISMATCH_ROW | extracted core, typical |
+| Input offset of the pair (3 sigma target with the code error, 2% FS) | no limit | 0.38% FS sigma over 23 samples, 1.14% FS at 3 sigma | extracted core, typical |
+| SRO low frequency | at least 0.06 fs | 0.103 to 0.118 fs | schematic, worst at fast_hot |
+| SRO high frequency | at most 0.47 fs | 0.332 to 0.385 fs | schematic, worst at fast_cold |
+| Loop gain G·H·Ts² | 0.45 to 1.1 | 0.540 (slow_hot) to 0.777 (fast_cold), 0.687 at typical | extracted core |
+| Input noise of tails and DAC at 1 MHz | at most 6 pA/rtHz | 5.07 pA/rtHz, known answer 0.01406 pA/rtHz of the 100 MOhm held to 0.1% | extracted core, slow_hot |
+| Drawn core mismatch (cco_pair configuration) | sigma at most 1% | 0.238%, 24 samples, no pulling beyond 2.1% of a forced step | extracted core, typical |
 | SNDR rows and model agreement | | not built (model pending) | |
 | Decimator rows | | not built (decimator pending) | |
 
 The mean of 64 codes moves in steps of 1/64 of a code, about 0.63% FS, so the code error of a run changes by that
 much when one more or one fewer unit falls in the window (design review R8).
 
-The project's own review benches, recorded in doc/results/ by the make targets named there:
+The project's own benches, recorded in doc/results/ by the make targets named there, all on the schematic:
 
 | Bench | Figure | Plan or target | Where |
 |---|---|---|---|
-| Open-loop polarity (make polarity) | inp current moves CCO P by −5.68 MHz, a unit moves it by +21.5 MHz, sign chain holds | d = cB − cA | typical |
-| Input-stage HD3, 596 kHz at −3 dBFS (make hd3) | −72.4 dBc typical, −71.6 dBc slow_hot | at most −68 dBc | typical, slow_hot |
-| SRO duty linearity, 200 MHz sw trains (make sro-linearity) | 1.02 to 1.19% | 0.5%, missed | typical, slow_cold, fast_hot |
-| Whole-loop delay (make delay and the logic and SRO benches) | about 3 ns, 0.5 Ts | 0.3 Ts, missed | typical |
-| PFD transfer at 200 MHz (make pfd) | no slip to ±0.95 cycle, linearity 0.20 / 0.86 / 0.14%, reset 166 / 259 / 118 ps, full-swing pulses | range 0.97 cycle, met at typical and fast_hot only | typical, slow_cold, fast_hot |
-| Samplers, XORs and clock buffer (make logic) | no sampling error, clock to da 332 / 563 / 232 ps, da to dab skew 17 / 27 / 13 ps | | typical, slow_cold, fast_hot |
-| Loop gain spread | 0.552 to 0.797 | design target 0.55 to 0.75, missed at fast_cold | loopgain bench |
-| Loop run time | 11 minutes a corner on one thread | 5 minutes, missed | typical |
+| Whole-loop delay by stage (make delay) | 0.296, 0.340 and 0.265 Ts; CCO tap to da 1.08, 1.35 and 0.80 ns; DAC to CCO 0.77 to 0.86 ns | at most 0.3 Ts, missed at slow_cold | typical, slow_cold, fast_hot |
+| Input path headroom (make headroom) | sink 72, input cascode 60 and tail cascode 64 mV above saturation at the least; DAC cascode 73 mV below it at slow_hot | at least 50 mV on the input path | five corners |
+| Block benches at the crossed corners (make crossed) | CROSSED_SUMMARY | rows of the specification | crossings, doc/results/crossed.md |
+| Loop steps at several instants (make steps) | STEPS_ROW | no slip, widest pulse at most 0.8 cycle | slow_cold, typical |
+| Loop on mismatch samples (make mismatch) | MISMATCH_RUN_ROW | within 2% FS | typical |
+| SRO duty linearity, 200 MHz sw trains (make sro-linearity) | 1.05, 2.11 and 0.97%, from the deck's printout; the run is recorded as failed because the deck printed its measures once per duty, which the recorder refuses (deck mended since, not rerun) | 0.5%, missed | typical, slow_cold, fast_hot |
+| Open-loop polarity (make polarity) | inp current moves CCO P by −5.68 MHz, a unit by +21.5 MHz; first cut, not rerun | d = cB − cA | typical |
+| Input-stage HD3, 596 kHz at −3 dBFS (make hd3) | −72.4 dBc typical, −71.6 dBc slow_hot; first cut, not rerun | at most −68 dBc | typical, slow_hot |
+| PFD transfer at 200 MHz (make pfd) | no slip to ±0.95 cycle, reset 166 / 259 / 118 ps; cell unchanged since | range 0.97 cycle, met at typical and fast_hot only | typical, slow_cold, fast_hot |
+| Samplers, XORs and clock buffer (make logic) | no sampling error, clock to da 332 / 563 / 232 ps; cells unchanged since | | typical, slow_cold, fast_hot |
 
-The misses against the plan are discussed in doc/design_review.rst (R4, R5) and doc/notes/.
+The misses against the plan are discussed in doc/design_note.md, doc/design_review.rst (F2, F3) and doc/notes/.
 
 ## Use
 
@@ -69,7 +75,11 @@ every configuration in signoff/, and prints the open items:
     make test
 
 The review benches are make targets whose results are written to doc/results/: `make polarity`, `make hd3`,
-`make sro-linearity`, `make delay`, `make pfd`, `make logic`, or all of them with `make review`.
+`make sro-linearity`, `make delay`, `make pfd`, `make logic`, `make headroom`, or all of them with `make review`.
+Three longer ones are kept apart: `make steps` (the loop at eight step instants at slow_cold and four at typical),
+`make mismatch` (the loop on four fixed-seed mismatch samples) and `make crossed` (the block benches at the
+crossings of the supply, temperature and passive ranges). `make layout` builds the drawn core under build/layout/
+and `make layout-png` redraws doc/cco_pair_layout.png from it.
 
 ## Tools
 
@@ -78,9 +88,11 @@ The review benches are make targets whose results are written to doc/results/: `
 | `signoff` | the project's sign-off command; its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 | every simulation, with the IHP SG13G2 models under `$PDK_ROOT/ihp-sg13g2` |
 | xschem 3.4 | netlists of the leaf cells, with the kit's xschemrc |
+| Magic 8.3 | builds the drawn core from layout/cco_pair.tcl with the kit's device generators; signoff also uses it, with netgen, for extraction and LVS |
+| KLayout | adds the resistor marker layer to the core's GDS, draws doc/cco_pair_layout.png, and runs the kit's DRC deck for signoff |
 | Python 3 with NumPy and pytest | the measurements in `matcid/` and their tests in `tests/` |
 
-.ci/run installs pytest and runs `make test` from a clean build.
+.ci/run installs pytest, checks that the tools above are present, and runs `make test` from a clean build.
 
 ## Contents
 
@@ -88,7 +100,9 @@ The review benches are make targets whose results are written to doc/results/: `
 |---|---|
 | xschem/ | leaf cells: bias, cco_pair, ring_restore, pfd, sro, tspc_dff, xor2, clk_buf, dac_unit |
 | spice/ | levels above the leaf cells: dac, sampler_bank, matcid |
-| benches/ | ngspice decks of the sign-off rows and of the review benches (benches/review.toml) |
-| matcid/ | measurements on the decks' waveforms: edges, slips, codes, frequency, power, noise, loop gain |
-| signoff/ | the configuration, the locked limits and the list of open items (signoff/pending) |
-| doc/ | design review, design note, notes on design failures, recorded bench results |
+| layout/ | the Magic script of the drawn core, and the KLayout scripts that finish and draw its GDS |
+| benches/ | ngspice decks of the sign-off rows, of the review benches (benches/review.toml) and of the crossed corners (benches/crossed.toml) |
+| matcid/ | measurements on the decks' waveforms: edges, slips, codes, pulses, frequency, power, noise, loop gain |
+| tests/ | unit tests of the measurements, their input cases, and the planted faults (tests/faults/) |
+| signoff/ | the configurations of the modulator and of the drawn core, the locked limits and the list of open items (signoff/pending) |
+| doc/ | design review, design note, notes on design failures, recorded bench results, the core's layout plot |

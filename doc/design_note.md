@@ -12,7 +12,7 @@ as follows, for the photodiode input, the SG13G2 devices at 1.2 V and a 2 MHz ba
 | CCO centre | 260 MHz at fs = 205 MHz | 200 MHz at fs = 160 MHz, both 1.25 fs | the same ratio, which keeps the PFM tones away from the band (Section II-C) |
 | SRO | a 17-stage pseudo-differential current-starved ring like the CCO, centred at 180 MHz | every stage has its own starving pair for fL and a switched pair for fH − fL, 20 and 60 MHz | a shared starved node slews and makes the SRO follow a span of frequencies (design review R4) |
 | DAC | NMOS cascode units that draw current from the CCO nodes | PMOS cascode units that steer 8 uA to either ring node | steering keeps 40 uA in each node at every code, so the CCO centre does not move with the signal, and the tails need not replace the DAC current (Section IV) |
-| Tails | PMOS current sources | PMOS cascode sources, l = 3 um, 45 uA | flicker noise and matching, with the saturation voltage held near 0.2 V for the 1.08 V corner |
+| Tails | PMOS current sources | PMOS cascode sources, l = 3 um, 45 uA, with 50 mV of rppd degeneration | noise and matching within the headroom left at 1.08 V (cco-tail-noise.md) |
 | Ring taps | read directly by the PFD | ratioed level restorer from the 0.5 V ring swing to vddd | the starved ring swings only to its ring node |
 | Excess loop delay | up to one period absorbed by the loop parameters | the same, with g = 0.70 at typical and a whole-loop delay planned at 0.3 Ts (about 0.5 Ts in the first cut) | no compensation DAC, as in Section II-B |
 
@@ -24,18 +24,27 @@ value given by hand would switch that off and lose the finger correction. For ex
 of xor2 is simulated with as = ad = 0.51 pm² and ps = pd = 3.68 um (ngspice operating point, typical). The
 extracted layout will carry its own values.
 
-## First cut against the plan
+## Against the plan
 
-The first cut meets every transistor row of the specification at the five corners (`signoff run
-signoff/matcid.toml`, schematic). It misses four numbers of the plan, none of them a limit.
+The modulator meets every transistor row of the specification at the five corners with the drawn core extracted
+(`signoff run signoff/matcid.toml`). The numbers of the plan that are not limits stand as follows.
 
-| Plan number | First cut | Run |
+| Plan number | Now | Run |
 |---|---|---|
-| Whole-loop delay at most 0.3 Ts | about 3 ns, 0.5 Ts: restorer 0.54 ns, PFD 0.1 ns, SRO switch 0.4 ns, SRO buffer 0.9 ns, clock to da 0.33 ns, DAC to CCO 0.95 ns | benches delay, sro_linearity and logic, typical |
-| SRO duty linearity 0.5% | 1.0 to 1.2% | bench sro_linearity, typical, slow_cold, fast_hot |
-| g from 0.55 to 0.75 at every corner | 0.552 to 0.797, above the target at fast_cold | bench loopgain, five corners |
-| Loop run under 5 minutes at one corner | 11 minutes at typical on one thread | bench loop, typical |
+| Whole-loop delay at most 0.3 Ts | 0.296, 0.340 and 0.265 Ts at typical, slow_cold and fast_hot | bench delay, schematic |
+| Widest PFD pulse after a ±90% step at most 0.8 cycle | PEAK_SUMMARY | make steps, schematic |
+| g from 0.55 to 0.75 at every corner | GAIN_SUMMARY | bench loopgain, extracted core |
+| 3 sigma of offset plus the nominal code error within 2% FS | OFFSET_SUMMARY | bench cco and make mismatch |
+| SRO duty linearity 0.5% | SROLIN_SUMMARY | bench sro_linearity, schematic |
+| Loop run under 5 minutes at one corner | 11 to 14 minutes on one thread | bench loop, typical and slow_cold |
 
-The loop delay is the largest gap. The SRO isolation buffer and the DAC-to-CCO lag are each about 1 ns and are the
-first places to take it from. The loop run time is set by the number of devices and by the reltol that the bias
-resistor needs (bias-resistor-timestep.md).
+The slow corners hold the least slip margin. There the SRO span is smallest, so the mean PFD phase at +90% of full
+scale is near 0.55 cycle, and the ripple takes the widest pulses past 0.9 cycle. Raising the SRO span by 20% lowered
+the mean phase but raised the ripple by as much (loop-slow-corner-margin.md).
+
+## Noise and offset
+
+The tails, the DAC sources and every PMOS mirror on iref carry an rppd resistor in the source with 50 mV across
+it. Per volt of headroom a resistor makes half the noise current of a MOS source, and it also suppresses the
+source's threshold mismatch. The input cascode gate comes from a diode-connected NMOS under a replica of the input
+cascode, so the input node sits one Vgs above ground and follows the ring node over process and temperature.

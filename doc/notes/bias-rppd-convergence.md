@@ -1,0 +1,11 @@
+# Operating point lost at the reference resistor
+
+In the first full sign-off run with degenerated mirrors, one of the 24 mismatch samples of bench `cco` (typical,
+sample 1) found no operating point, and the +0.9 loop run at fast_cold stopped with a time step too small at iref
+after 227 ns (`signoff run signoff/matcid.toml`, extracted core). Both logs show the rppd model warning that the
+voltage from the resistor to its body terminal is beyond its vmax, for the reference resistor R1 first. The bias
+cell's resistors had their body on vss, so they sat 1.2 to 1.3 V above it.
+
+The resistors of the bias cell and the DAC units now have their body on vdd, which keeps that voltage near 50 mV,
+and the cco deck sets rshunt = 1e12 as the loop deck already does. Sample 1 then runs (bench `cco`, typical, two
+samples, schematic). With the new body alone it still failed, and reltol = 1e-4 did not help.
