@@ -32,10 +32,10 @@ The modulator meets every transistor row of the specification at the five corner
 | Plan number | Now | Run |
 |---|---|---|
 | Whole-loop delay at most 0.3 Ts | 0.296, 0.340 and 0.265 Ts at typical, slow_cold and fast_hot | bench delay, schematic |
-| Widest PFD pulse after a ±90% step at most 0.8 cycle | PEAK_SUMMARY | make steps, schematic |
-| g from 0.55 to 0.75 at every corner | GAIN_SUMMARY | bench loopgain, extracted core |
-| 3 sigma of offset plus the nominal code error within 2% FS | OFFSET_SUMMARY | bench cco and make mismatch |
-| SRO duty linearity 0.5% | SROLIN_SUMMARY | bench sro_linearity, schematic |
+| Widest PFD pulse after a ±90% step at most 0.8 cycle | 0.79 at typical, 0.81 at slow_cold, 0.86 at slow_hot, 0.70 at fast_cold and 0.81 at fast_hot after +90%, no slip | bench loop, extracted core; make steps not run on this revision |
+| g from 0.55 to 0.75 at every corner | 0.540 at slow_hot to 0.777 at fast_cold, 0.687 at typical | bench loopgain, extracted core |
+| 3 sigma of offset plus the nominal code error within 2% FS | 0.38% FS sigma of offset, 1.14% FS at 3 sigma, plus 0.24% FS of code error at typical and up to 1.27% FS at slow_cold | bench cco, extracted core, 23 samples; make mismatch not run on this revision |
+| SRO duty linearity 0.5% | 1.05, 2.11 and 0.97% at typical, slow_cold and fast_hot | bench sro_linearity, schematic |
 | Loop run under 5 minutes at one corner | 11 to 14 minutes on one thread | bench loop, typical and slow_cold |
 
 The slow corners hold the least slip margin. There the SRO span is smallest, so the mean PFD phase at +90% of full
