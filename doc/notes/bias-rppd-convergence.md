@@ -9,3 +9,8 @@ cell's resistors had their body on vss, so they sat 1.2 to 1.3 V above it.
 The resistors of the bias cell and the DAC units now have their body on vdd, which keeps that voltage near 50 mV,
 and the cco deck sets rshunt = 1e12 as the loop deck already does. Sample 1 then runs (bench `cco`, typical, two
 samples, schematic). With the new body alone it still failed, and reltol = 1e-4 did not help.
+
+This is not fixed. In the next full run sample 21 of the same bench lost its operating point in the same way. A
+nodeset on iref with more gmin and source steps made all 24 samples fail, and ramptime = 5n still left one of 49
+runs without an operating point (bench `cco`, typical, slow_cold and fast_hot, schematic). The degenerated
+reference mirror, whose resistor model warns of vmax during the Newton steps, is the place to look next.
