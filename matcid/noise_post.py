@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from matcid import MeasureError, report
-from matcid.frequency import frequency
+from matcid.cco_post import pair_frequencies
 from matcid.loopgain import DELTA, kcco_from_runs
 from matcid.waves import read_params, read_wrdata, require
 
@@ -160,11 +160,7 @@ def measure(folder, vddd, celsius):
     kelvin = celsius + 273.15
 
     # ring frequencies and gain for the ideal-ring estimate
-    level = vddd / 2
-    runs = []
-    for name in ("ring_minus.dat", "ring_plus.dat"):
-        waves = read_wrdata(folder / name)
-        runs.append(tuple(frequency(waves.time, waves[side], level, 0.1 * level, *WINDOW, 10) for side in ("ckp", "ckn")))
+    runs = [pair_frequencies(read_wrdata(folder / name), vddd, WINDOW) for name in ("ring_minus.dat", "ring_plus.dat")]
     kcco = kcco_from_runs(*runs, delta=DELTA)
     f0 = sum(sum(pair) for pair in runs) / 4
     pair = math.sqrt(2) * ring_limit(ring["ring_current"], ring["ring_voltage"], f0, kcco, kelvin)
