@@ -23,8 +23,13 @@ ipdn inn 0 pwl(0 {icm} {tin} {icm} {tin+1n} {icm-iin/2})
 cpdn inn 0 5p
 rpdn inn 0 100meg
 
-.ic v(xcco.p2)=0 v(xcco.n2)=0
+* start-up kick: 200 uA into each ring for 0.3 ns in place of a .ic, which cost some mismatch samples
+* their operating point (doc/notes/bias-rppd-convergence.md)
+ikp xcco.p2 0 pwl(0 0 50p 200u 300p 200u 350p 0)
+ikn xcco.n2 0 pwl(0 0 50p 200u 300p 200u 350p 0)
 .option method=gear rshunt=1e12
+* the reference node near its operating value; without it some mismatch samples lose Newton at iref (a NaN)
+.nodeset v(iref)=0.62
 .csparam iin={iin}
 .csparam tin={tin}
 .control
