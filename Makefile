@@ -64,13 +64,13 @@ review: polarity hd3 sro-linearity delay pfd logic
 # whole-loop runs, kept out of review for their length
 LOOP_COLUMNS = --columns=slips,peak_phase_cycles,code_error_pct,peak_up_cycles,peak_dn_cycles,mean_code,ideal_code
 
-steps: netlist
-	$(RECORD) "Loop steps at instants over one CCO period" doc/results/steps.md schematic steps build/review/steps $(LOOP_COLUMNS) -- \
-	  signoff sim benches/review.toml steps -j 8 --out build/review/steps
+steps: netlist layout
+	$(RECORD) "Loop steps at instants over one CCO period" doc/results/steps.md "extracted core" steps build/review/steps $(LOOP_COLUMNS) -- \
+	  signoff sim benches/loop_review.toml steps -j 8 --out build/review/steps
 
-mismatch: netlist
-	$(RECORD) "Loop on fixed-seed mismatch samples" doc/results/mismatch.md schematic mismatch build/review/mismatch $(LOOP_COLUMNS) -- \
-	  signoff sim benches/review.toml mismatch -j 8 --out build/review/mismatch
+mismatch: netlist layout
+	$(RECORD) "Loop on fixed-seed mismatch samples" doc/results/mismatch.md "extracted core" mismatch build/review/mismatch $(LOOP_COLUMNS) -- \
+	  signoff sim benches/loop_review.toml mismatch -j 8 --out build/review/mismatch
 
 # input path headroom at the five corners
 HEADROOM_COLUMNS = --columns=ring_node_v,input_node_v,tail_ua,sink_mv,input_cascode_mv,tail_cascode_mv,tail_mv,dac_source_mv,dac_cascode_mv

@@ -1,7 +1,7 @@
 MATCID CCO pair: centre frequency, P-N mismatch and offset
 .include ../spice/dac.spice
 
-.param icm=12u iin=4u tin=200n
+.param icm=12u iin=4u tin=150n
 
 vvdd vdd 0 {vdd}
 vvddd vddd 0 {vddd}
@@ -34,7 +34,7 @@ ikn xcco.n2 0 pwl(0 0 50p 200u 300p 200u 350p 0)
 .csparam tin={tin}
 .control
 save v(ckp) v(ckn)
-tran 50p 300n
+tran 50p 240n
 echo "iin = $&iin" > cco.par
 echo "t_input = $&tin" >> cco.par
 set wr_singlescale

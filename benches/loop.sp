@@ -1,7 +1,7 @@
 MATCID loop: step response on transistors
 .include ../spice/matcid.spice
 
-.param step=0 tdelay=0 icm=12u ts=6.25n tstep={32*ts+tdelay}
+.param step=0 tdelay=0 icm=12u ts=6.25n tstep={16*ts+tdelay}
 
 vvdd vdd 0 {vdd}
 vvddd vddd 0 {vddd}
@@ -11,7 +11,7 @@ iiref iref 0 10u
 vclk clkpad 0 pulse(0 {vddd} {ts/2} 50p 50p {ts/2-50p} {ts})
 rclk clkpad clk 50
 
-* photodiodes, step of the differential current at 32 Ts plus tdelay
+* photodiodes, step of the differential current at 16 Ts plus tdelay
 ipdp inp 0 pwl(0 {icm} {tstep} {icm} {tstep+1n} {icm+step*10u})
 cpdp inp 0 5p
 rpdp inp 0 100meg
@@ -49,20 +49,22 @@ rpvddd pvddd 0 1meg
 .ic v(xdut.xcco.p2)=0 v(xdut.xcco.n4)=0 v(xdut.xsa.n0)=0 v(xdut.xsb.n3)=0
 * rshunt (1 pA at 1 V) gives the dynamic logic nodes a dc path; without it the operating point fails at slow_cold
 .option method=gear rshunt=1e12
+* the reference node near its value, for the mismatch samples (doc/notes/bias-rppd-convergence.md)
+.nodeset v(iref)=0.62
 .control
 save v(xdut.clki) v(xdut.ckp) v(xdut.ckn) v(xdut.up) v(xdut.dn) v(da0) v(da1) v(da2) v(da3) v(da4)
 + v(db0) v(db1) v(db2) v(db3) v(db4) i(vvdd) i(vvddd) v(pstep) v(pvdd) v(pvddd) @n.xdut.xdac.xa0.xm1.nsg13_lv_pmos[ids] @n.xdut.xdac.xa1.xm1.nsg13_lv_pmos[ids] @n.xdut.xdac.xa2.xm1.nsg13_lv_pmos[ids] @n.xdut.xdac.xa3.xm1.nsg13_lv_pmos[ids] @n.xdut.xdac.xa4.xm1.nsg13_lv_pmos[ids] @n.xdut.xdac.xb0.xm1.nsg13_lv_pmos[ids] @n.xdut.xdac.xb1.xm1.nsg13_lv_pmos[ids] @n.xdut.xdac.xb2.xm1.nsg13_lv_pmos[ids] @n.xdut.xdac.xb3.xm1.nsg13_lv_pmos[ids] @n.xdut.xdac.xb4.xm1.nsg13_lv_pmos[ids]
 tran 100p $&tstop
-meas tran iu0 avg @n.xdut.xdac.xa0.xm1.nsg13_lv_pmos[ids] from=400n to=800n
-meas tran iu1 avg @n.xdut.xdac.xa1.xm1.nsg13_lv_pmos[ids] from=400n to=800n
-meas tran iu2 avg @n.xdut.xdac.xa2.xm1.nsg13_lv_pmos[ids] from=400n to=800n
-meas tran iu3 avg @n.xdut.xdac.xa3.xm1.nsg13_lv_pmos[ids] from=400n to=800n
-meas tran iu4 avg @n.xdut.xdac.xa4.xm1.nsg13_lv_pmos[ids] from=400n to=800n
-meas tran iu5 avg @n.xdut.xdac.xb0.xm1.nsg13_lv_pmos[ids] from=400n to=800n
-meas tran iu6 avg @n.xdut.xdac.xb1.xm1.nsg13_lv_pmos[ids] from=400n to=800n
-meas tran iu7 avg @n.xdut.xdac.xb2.xm1.nsg13_lv_pmos[ids] from=400n to=800n
-meas tran iu8 avg @n.xdut.xdac.xb3.xm1.nsg13_lv_pmos[ids] from=400n to=800n
-meas tran iu9 avg @n.xdut.xdac.xb4.xm1.nsg13_lv_pmos[ids] from=400n to=800n
+meas tran iu0 avg @n.xdut.xdac.xa0.xm1.nsg13_lv_pmos[ids] from=300n to=700n
+meas tran iu1 avg @n.xdut.xdac.xa1.xm1.nsg13_lv_pmos[ids] from=300n to=700n
+meas tran iu2 avg @n.xdut.xdac.xa2.xm1.nsg13_lv_pmos[ids] from=300n to=700n
+meas tran iu3 avg @n.xdut.xdac.xa3.xm1.nsg13_lv_pmos[ids] from=300n to=700n
+meas tran iu4 avg @n.xdut.xdac.xa4.xm1.nsg13_lv_pmos[ids] from=300n to=700n
+meas tran iu5 avg @n.xdut.xdac.xb0.xm1.nsg13_lv_pmos[ids] from=300n to=700n
+meas tran iu6 avg @n.xdut.xdac.xb1.xm1.nsg13_lv_pmos[ids] from=300n to=700n
+meas tran iu7 avg @n.xdut.xdac.xb2.xm1.nsg13_lv_pmos[ids] from=300n to=700n
+meas tran iu8 avg @n.xdut.xdac.xb3.xm1.nsg13_lv_pmos[ids] from=300n to=700n
+meas tran iu9 avg @n.xdut.xdac.xb4.xm1.nsg13_lv_pmos[ids] from=300n to=700n
 let iu = (abs(iu0) + abs(iu1) + abs(iu2) + abs(iu3) + abs(iu4) + abs(iu5) + abs(iu6) + abs(iu7) + abs(iu8) + abs(iu9)) / 10
 let step = v(pstep)[0]
 let supply = v(pvdd)[0]

@@ -10,7 +10,7 @@ from matcid.waves import read_params, read_wrdata, require
 
 FS = 160e6
 FULL_SCALE = 40e-6
-WINDOW = (70e-9, 195e-9)
+WINDOW = (40e-9, 145e-9)
 INPUT_SETTLE = 30e-9
 
 

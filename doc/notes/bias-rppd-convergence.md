@@ -10,7 +10,15 @@ The resistors of the bias cell and the DAC units now have their body on vdd, whi
 and the cco deck sets rshunt = 1e12 as the loop deck already does. Sample 1 then runs (bench `cco`, typical, two
 samples, schematic). With the new body alone it still failed, and reltol = 1e-4 did not help.
 
-This is not fixed. In the next full run sample 21 of the same bench lost its operating point in the same way. A
-nodeset on iref with more gmin and source steps made all 24 samples fail, and ramptime = 5n still left one of 49
-runs without an operating point (bench `cco`, typical, slow_cold and fast_hot, schematic). The degenerated
-reference mirror, whose resistor model warns of vmax during the Newton steps, is the place to look next.
+In the next full run sample 21 of the same bench lost its operating point in the same way. A nodeset on iref
+together with more gmin and source steps made all 24 samples fail, and ramptime = 5n still left one of 49 runs
+without an operating point (bench `cco`, typical, slow_cold and fast_hot, schematic).
+
+Sample 21 alone showed two causes. Its plain operating point converged, but the transient one failed, because the
+.ic that held one node of each ring at zero pulled Newton far from the bias cell's solution. With the .ic replaced
+by a 0.3 ns current kick into each ring, sample 21 ran and sample 22 failed instead, with iref as the first node to
+go to NaN (ngspice debug output). The cco deck now starts the rings with the kick and sets a nodeset of 0.62 V on
+iref, its typical value. All 24 samples then find their operating point (`signoff sim signoff/matcid.toml cco
+--corner typical --samples 24`, extracted core, pair mismatch 0.211% sigma), and the five corners run. The hd3 deck
+got the same start. The loop deck keeps its .ic, because its rings and SROs must start from unequal stages, and it
+got the same nodeset for its mismatch samples in `make mismatch`.
