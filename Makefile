@@ -29,8 +29,15 @@ loop: netlist
 
 test: netlist
 	python3 -m pytest -q tests
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
-	@echo "pending rows:"; cat signoff/pending
+	@# the configurations run side by side, since the long loop runs leave cores idle
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	echo "pending rows:"; cat signoff/pending; \
+	exit $$status
 
 # own benches of the design review, recorded in doc/results/, failures too
 RECORD = python3 -m matcid.record
@@ -85,7 +92,7 @@ LOGIC_CROSSINGS = $(CROSSINGS),sf_low_supply_cold,fs_low_supply_cold
 
 crossed: netlist
 	@mkdir -p build/review/crossed
-	@status=0; for bench in headroom cco sro loopgain hd3 pfd logic; do \
+	@status=0; for bench in headroom cco sro loopgain pfd logic hd3; do \
 	  corners=$(CROSSINGS); case $$bench in pfd|logic) corners=$(LOGIC_CROSSINGS);; esac; \
 	  $(RECORD) "$$bench" build/review/crossed/$$bench.md schematic $$bench build/review/crossed/$$bench -- \
 	    signoff sim benches/crossed.toml $$bench --corner $$corners --samples 0 -j 8 --out build/review/crossed/$$bench \
@@ -94,7 +101,7 @@ crossed: netlist
 	{ echo "# Block benches at the crossed corners"; echo; \
 	  echo "Made by \`make crossed\` (benches/crossed.toml), on the schematic. Rows of the specification at the crossings:"; echo; \
 	  grep -h '^row ' build/review/crossed/*.log | sed 's/^/- /'; echo; \
-	  for bench in headroom cco sro loopgain hd3 pfd logic; do sed -e '1s/^# /## /' -e '/^Made by/d' build/review/crossed/$$bench.md; echo; done; \
+	  for bench in headroom cco sro loopgain pfd logic hd3; do sed -e '1s/^# /## /' -e '/^Made by/d' build/review/crossed/$$bench.md; echo; done; \
 	} > doc/results/crossed.md; exit $$status
 
 clean:

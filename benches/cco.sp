@@ -27,14 +27,14 @@ rpdn inn 0 100meg
 * their operating point (doc/notes/bias-rppd-convergence.md)
 ikp xcco.p2 0 pwl(0 0 50p 200u 300p 200u 350p 0)
 ikn xcco.n2 0 pwl(0 0 50p 200u 300p 200u 350p 0)
-.option method=gear rshunt=1e12
-* the reference node near its operating value; without it some mismatch samples lose Newton at iref (a NaN)
-.nodeset v(iref)=0.62
+* noopiter: the first plain Newton step from zero throws the poly resistors' nodes so far that their model returns
+* NaN in some mismatch samples, and gmin stepping does not
+.option method=gear rshunt=1e12 noopiter
 .csparam iin={iin}
 .csparam tin={tin}
 .control
 save v(ckp) v(ckn)
-tran 50p 240n
+tran 50p 250n
 echo "iin = $&iin" > cco.par
 echo "t_input = $&tin" >> cco.par
 set wr_singlescale

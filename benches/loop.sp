@@ -47,10 +47,10 @@ rpvddd pvddd 0 1meg
 * each ring starts from a defined state, and the two rings of each pair from different stages, so the loop
 * does not meet the step at zero phase error
 .ic v(xdut.xcco.p2)=0 v(xdut.xcco.n4)=0 v(xdut.xsa.n0)=0 v(xdut.xsb.n3)=0
-* rshunt (1 pA at 1 V) gives the dynamic logic nodes a dc path; without it the operating point fails at slow_cold
-.option method=gear rshunt=1e12
-* the reference node near its value, for the mismatch samples (doc/notes/bias-rppd-convergence.md)
-.nodeset v(iref)=0.62
+* rshunt (1 pA at 1 V) gives the dynamic logic nodes a dc path; without it the operating point fails at slow_cold.
+* noopiter goes straight to gmin stepping, as in the cco deck, and itl4 lets a hard step iterate longer
+* (doc/notes/loop-timestep-iref.md)
+.option method=gear rshunt=1e12 noopiter itl4=40
 .control
 save v(xdut.clki) v(xdut.ckp) v(xdut.ckn) v(xdut.up) v(xdut.dn) v(da0) v(da1) v(da2) v(da3) v(da4)
 + v(db0) v(db1) v(db2) v(db3) v(db4) i(vvdd) i(vvddd) v(pstep) v(pvdd) v(pvddd) @n.xdut.xdac.xa0.xm1.nsg13_lv_pmos[ids] @n.xdut.xdac.xa1.xm1.nsg13_lv_pmos[ids] @n.xdut.xdac.xa2.xm1.nsg13_lv_pmos[ids] @n.xdut.xdac.xa3.xm1.nsg13_lv_pmos[ids] @n.xdut.xdac.xa4.xm1.nsg13_lv_pmos[ids] @n.xdut.xdac.xb0.xm1.nsg13_lv_pmos[ids] @n.xdut.xdac.xb1.xm1.nsg13_lv_pmos[ids] @n.xdut.xdac.xb2.xm1.nsg13_lv_pmos[ids] @n.xdut.xdac.xb3.xm1.nsg13_lv_pmos[ids] @n.xdut.xdac.xb4.xm1.nsg13_lv_pmos[ids]

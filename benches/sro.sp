@@ -1,5 +1,5 @@
 sro low and high frequency, sw held low then high
-.param tswitch=1.3u
+.param tswitch=0.9u
 
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
@@ -43,21 +43,32 @@ xlb3 phb3 vddd phload
 xlb4 phb4 vddd phload
 
 .option method=gear reltol=1e-4
+.csparam tswitch={tswitch}
 .control
 save v(pha0) v(phb0) v(mid) i(vsa) i(vsb)
-tran 50p 1.6u
+tran 50p 1.15u
 let vm = v(mid)[0]
 
-* ten periods from the second rising edge, sw low and then sw high
+* four periods from the second rising edge, sw low and then sw high
 foreach side a b
+let t1 = -1
+let t2 = -1
+let t3 = -1
+let t4 = -1
 meas tran t1 when v(ph{$side}0)=$&vm rise=2
-meas tran t2 when v(ph{$side}0)=$&vm rise=12
-meas tran t3 when v(ph{$side}0)=$&vm rise=2 td=1.32u
-meas tran t4 when v(ph{$side}0)=$&vm rise=12 td=1.32u
+meas tran t2 when v(ph{$side}0)=$&vm rise=6
+meas tran t3 when v(ph{$side}0)=$&vm rise=2 td=0.92u
+meas tran t4 when v(ph{$side}0)=$&vm rise=6 td=0.92u
+* a failed meas keeps its old value, so each edge must fall in its own window
+let misplaced = (t1 <= 0) | (t2 >= tswitch) | (t3 <= tswitch) | (t4 <= t3)
+if misplaced
+  echo "sro $side: an edge fell outside its window"
+  quit 1
+end
 meas tran il avg i(vs{$side}) from=t1 to=t2
 meas tran ih avg i(vs{$side}) from=t3 to=t4
-let fl_fs = 10/(t2 - t1)/160e6
-let fh_fs = 10/(t4 - t3)/160e6
+let fl_fs = 4/(t2 - t1)/160e6
+let fh_fs = 4/(t4 - t3)/160e6
 let idd_fl_ua = il*1e6
 let idd_fh_ua = ih*1e6
 echo "sro $side"

@@ -17,8 +17,13 @@ without an operating point (bench `cco`, typical, slow_cold and fast_hot, schema
 Sample 21 alone showed two causes. Its plain operating point converged, but the transient one failed, because the
 .ic that held one node of each ring at zero pulled Newton far from the bias cell's solution. With the .ic replaced
 by a 0.3 ns current kick into each ring, sample 21 ran and sample 22 failed instead, with iref as the first node to
-go to NaN (ngspice debug output). The cco deck now starts the rings with the kick and sets a nodeset of 0.62 V on
-iref, its typical value. All 24 samples then find their operating point (`signoff sim signoff/matcid.toml cco
---corner typical --samples 24`, extracted core, pair mismatch 0.211% sigma), and the five corners run. The hd3 deck
-got the same start. The loop deck keeps its .ic, because its rings and SROs must start from unequal stages, and it
-got the same nodeset for its mismatch samples in `make mismatch`.
+go to NaN (ngspice debug output). A nodeset of 0.62 V on iref rescued sample 22, but in the next run of 24 samples (with a trial
+bias cell whose decoupling capacitors were MOS gates) sample 18 failed in the same way, and nodesets on every node of the bias cell did not rescue it.
+
+In sample 18, ideal resistors in place of the rppd devices of the bias cell and the DAC units gave an operating
+point at once, so the NaN comes from the resistor model. Its log shows the model's vmax warnings during
+the first plain Newton steps from zero, before the NaN. With `noopiter` ngspice
+skips that step and starts with gmin stepping, which keeps the nodes bounded, and samples 18 and 22 then converge.
+The cco deck now starts the rings with the kick and runs with noopiter, and the loop and hd3 decks take the same
+option. With that deck all 24 samples of bench `cco` find their operating point (`signoff sim
+signoff/matcid.toml cco --corner typical --samples 24`, extracted core).
