@@ -129,9 +129,10 @@ sign-off run, and ran two short block simulations. Four faults were shown, and e
        restorer fires on the tap's fast falling edge, the SRO isolation buffer is faster, and the DAC switches
        are smaller, which takes the whole loop to 0.30, 0.34 and 0.27 Ts at typical, slow_cold and fast_hot.
      - make steps (eight step instants at slow_cold, four at typical, each sign), make delay, the slips rows.
-       In the sign-off run the widest pulse after +90% is 0.79 cycle at typical, 0.81 at slow_cold and 0.86 at
-       slow_hot, with no slip, so the 0.8 target is missed at the slow corners. make steps was not run on this
-       revision.
+       make steps on the extracted core: no slip at any of the 16 instants, code error at most 1.27% FS at
+       slow_cold and 1.49% FS at typical. The widest pulse reaches 0.78 to 0.86 cycle at slow_cold and 0.68 to
+       0.80 at typical, so the 0.8 target is missed at six slow_cold instants and one typical instant
+       (doc/results/steps.md). In the sign-off run it is 0.85 at slow_hot and 0.83 at fast_hot.
    * - F3
      - The pair's mismatch is an untrimmed offset. 0.35% sigma is 0.62% FS sigma of offset, and one sample moved
        the typical −90% run from 1.15% to about 2.4% FS of error.
@@ -141,8 +142,10 @@ sign-off run, and ran two short block simulations. Four faults were shown, and e
        ring devices would slow the ring node (cco-mismatch-groups.md).
      - the cco bench prints each sample's offset (offset_pct_fs); make mismatch runs the loop on four
        fixed-seed samples. The extracted core gives 0.21% sigma of pair mismatch and 0.38% FS sigma of
-       offset over 23 samples at typical, so 3 sigma plus the typical code error of 0.24% FS is 1.4% FS.
-       make mismatch was not run on this revision.
+       offset over 24 samples at typical (sign-off run), so 3 sigma plus the typical code error of 0.86% FS
+       at +0.9 comes to 2.004% FS, just over the target. make mismatch (extracted core): samples 2 and 4 ran at both steps
+       with no slip and 0.16 to 1.03% FS of code error, samples 1 and 3 found no operating point
+       (loop-mismatch-operating-point.md).
    * - F4
      - vbs was a diode's Vgs plus the drop of a 60 kOhm rhigh resistor, so the input node moved from 0.21 to
        0.42 V over the corners, and at ff with wcs passives, −40 C and 1.32 V the input cascode had about 0.08 V

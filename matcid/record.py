@@ -11,6 +11,9 @@ ITEM = re.compile(r"[A-Za-z_]\w*=(?:\S+\(sigma [^\s)]+\)|\S+)|and \d+ more")
 ERROR = re.compile(r"\berror\b", re.IGNORECASE)
 SAMPLE = re.compile(r"_sample_(\d+)$")
 
+# a deck's run and post, or a command bench's own log
+LOGS = ("run.log", "post.log", "command.log")
+
 
 def summaries(output, bench):
     """{corner and settings: failure text or ''} from signoff sim's summary lines of this bench.
@@ -28,7 +31,7 @@ def summaries(output, bench):
 
 def first_error(folder):
     """The first line of a run's logs that reports an error, or ''."""
-    for name in ("run.log", "post.log"):
+    for name in LOGS:
         path = Path(folder) / name
         if path.is_file():
             for line in path.read_text(errors="replace").splitlines():
@@ -57,7 +60,7 @@ def sample_runs(out, bench, where, failure):
 def figures(folder):
     """Every 'name = number' that the run printed, as the sign-off reads them, in order."""
     values = {}
-    for name in ("run.log", "post.log"):
+    for name in LOGS:
         path = Path(folder) / name
         if path.is_file():
             for line in path.read_text(errors="replace").splitlines():

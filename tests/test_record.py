@@ -30,6 +30,11 @@ def test_figures_are_read_from_the_logs(tmp_path):
     assert figures(tmp_path) == {"fl_fs": "1.2e-01", "iu0": "7.79e-06", "hd3_dbc": "-72.4"}
 
 
+def test_figures_of_a_command_bench_are_read(tmp_path):
+    (tmp_path / "command.log").write_text("kcco = 2.77\nghts2 = 0.68059\n")
+    assert figures(tmp_path) == {"kcco": "2.77", "ghts2": "0.68059"}
+
+
 def test_missing_logs_give_no_figures(tmp_path):
     assert figures(tmp_path) == {}
 

@@ -20,20 +20,21 @@ CCO pair, which shapes DAC mismatch to first order. A sinc3 decimator by 10 will
 
 The CCO pair is drawn (layout/cco_pair.tcl) and every row of `signoff run signoff/matcid.toml` simulates its
 extracted netlist, with the other cells as xschem schematics with estimated wire loads, on the IHP SG13G2 models in
-ngspice. The rows come from that one run at the five corners of the specification unless a corner is named. Its
-verdict is SIGNOFF FAIL in the last run, because one of the 24 mismatch samples of bench `cco` finds no operating point (doc/notes/bias-rppd-convergence.md); otherwise it would be SIGNOFF OPEN, because the model, the decimator and two of the planted faults are not built yet
-(signoff/pending). `signoff run signoff/cco_pair.toml` judges the drawn core alone and passes.
+ngspice. The figures below come from one clean-clone run of `.ci/run` (25.6 minutes on 8 cores), at the five
+corners of the specification unless a corner is named. Its verdict for matcid is SIGNOFF OPEN, because the model,
+the decimator and two of the planted faults are not built yet (signoff/pending), and every transistor row is met.
+`signoff run signoff/cco_pair.toml` judges the drawn core alone and gives SIGNOFF PASS.
 
 | Row | Limit | Result | View and corner |
 |---|---|---|---|
-| Mean code error after a step, typical | at most 2% FS | 0 / 0.24 / 0.86% FS at steps 0 / +0.9 / −0.9 | extracted core, typical |
-| Mean code error after +0.9, every corner | at most 2% FS | 0.04 to 0.92% FS | extracted core, worst at slow_hot |
+| Mean code error after a step, typical | at most 2% FS | 0.62 / 0.86 / 0.24% FS at steps 0 / +0.9 / −0.9 | extracted core, typical |
+| Mean code error after +0.9, every corner | at most 2% FS | 0.04 to 1.21% FS | extracted core, worst at fast_hot |
 | PFD cycle slips after a step | 0 | 0 in every run | extracted core, all corners |
-| Widest PFD pulse after the step (target 0.8 cycle) | no limit | 0.71 and 0.79 typical, 0.79 slow_cold, 0.80 slow_hot, 0.70 fast_cold, 0.74 fast_hot | extracted core |
+| Widest PFD pulse after the step (target 0.8 cycle) | no limit | 0.71 and 0.78 typical, 0.79 slow_cold, 0.85 slow_hot, 0.73 fast_cold, 0.83 fast_hot | extracted core |
 | Supply power | at most 0.9 mW | 0.44 to 0.46 mW | extracted core, typical |
-| CCO centre frequency | 1 to 1.6 fs | 1.110 to 1.351 fs (178 to 216 MHz) | extracted core, slow_cold to fast_hot |
-| CCO pair mismatch | sigma at most 1% | 0.215% over 23 samples; sample 21 found no operating point, so the row reports an error and the run fails | extracted core, typical |
-| Input offset of the pair (3 sigma target with the code error, 2% FS) | no limit | 0.39% FS sigma over 23 samples, 1.18% FS at 3 sigma | extracted core, typical |
+| CCO centre frequency | 1 to 1.6 fs | 1.182 to 1.351 fs (189 to 216 MHz) | extracted core, slow_hot to fast_hot |
+| CCO pair mismatch | sigma at most 1% | 0.209% over 24 samples | extracted core, typical |
+| Input offset of the pair (3 sigma target with the code error, 2% FS) | no limit | 0.38% FS sigma over 24 samples, 1.14% FS at 3 sigma | extracted core, typical |
 | SRO low frequency | at least 0.06 fs | 0.103 to 0.118 fs | schematic, worst at fast_hot |
 | SRO high frequency | at most 0.47 fs | 0.332 to 0.385 fs | schematic, worst at fast_cold |
 | Loop gain G·H·Ts² | 0.45 to 1.1 | 0.540 (slow_hot) to 0.777 (fast_cold), 0.687 at typical | extracted core |
@@ -45,15 +46,16 @@ verdict is SIGNOFF FAIL in the last run, because one of the 24 mismatch samples 
 The mean of 64 codes moves in steps of 1/64 of a code, about 0.63% FS, so the code error of a run changes by that
 much when one more or one fewer unit falls in the window (design review R8).
 
-The project's own benches, recorded in doc/results/ by the make targets named there, all on the schematic:
+The project's own benches, recorded in doc/results/ by the make targets named there, on the schematic unless the
+extracted core is named:
 
 | Bench | Figure | Plan or target | Where |
 |---|---|---|---|
 | Whole-loop delay by stage (make delay) | 0.296, 0.340 and 0.265 Ts; CCO tap to da 1.08, 1.35 and 0.80 ns; DAC to CCO 0.77 to 0.86 ns | at most 0.3 Ts, missed at slow_cold | typical, slow_cold, fast_hot |
 | Input path headroom (make headroom) | sink 72, input cascode 60 and tail cascode 64 mV above saturation at the least; DAC cascode 73 mV below it at slow_hot | at least 50 mV on the input path | five corners |
-| Block benches at the crossed corners (make crossed) | cco centre 1.20 to 1.43 fs, SRO fL at least 0.111 fs and fH at most 0.402 fs, g 0.62 to 0.81, input path at least 60 mV above saturation, PFD without a slip to ±0.95 cycle at all seven crossings; HD3 timed out under load and logic was not run, so doc/results/crossed.md was not written | rows of the specification | crossings, doc/results/crossed.md |
-| Loop steps at several instants (make steps) | not run on this revision; runs of an earlier revision at slow_cold slipped at three of four instants on the schematic | no slip, widest pulse at most 0.8 cycle | slow_cold, typical |
-| Loop on mismatch samples (make mismatch) | not run on this revision | within 2% FS | typical |
+| Block benches at the crossed corners (make crossed) | every row met at every crossing: cco centre 1.20 to 1.43 fs, SRO fL at least 0.111 fs and fH at most 0.402 fs, g 0.62 to 0.81; input path at least 60 mV above saturation, DAC cascode 3 mV below it at ss_fast_passives; PFD without a slip to ±0.95 cycle but not ±0.97 at three crossings; samplers and XORs without error, clock to da 226 to 549 ps; HD3 not run there | rows of the specification | crossings, doc/results/crossed.md |
+| Loop steps at several instants (make steps) | no slip at any of 16 instants; widest pulse 0.78 to 0.86 cycle at slow_cold and 0.68 to 0.80 at typical; code error at most 1.27% FS (slow_cold) and 1.49% FS (typical) | no slip, widest pulse at most 0.8 cycle: missed at six slow_cold instants and one typical instant | extracted core, slow_cold and typical |
+| Loop on mismatch samples (make mismatch) | samples 2 and 4: no slip, code error 0.16 to 1.03% FS at ±0.9; samples 1 and 3 found no operating point (doc/notes/loop-mismatch-operating-point.md) | within 2% FS | extracted core, typical |
 | SRO duty linearity, 200 MHz sw trains (make sro-linearity) | 1.05, 2.11 and 0.97%, from the deck's printout; the run is recorded as failed because the deck printed its measures once per duty, which the recorder refuses (deck mended since, not rerun) | 0.5%, missed | typical, slow_cold, fast_hot |
 | Open-loop polarity (make polarity) | inp current moves CCO P by −5.68 MHz, a unit by +21.5 MHz; first cut, not rerun | d = cB − cA | typical |
 | Input-stage HD3, 596 kHz at −3 dBFS (make hd3) | −72.4 dBc typical, −71.6 dBc slow_hot; first cut, not rerun | at most −68 dBc | typical, slow_hot |
@@ -101,7 +103,7 @@ and `make layout-png` redraws doc/cco_pair_layout.png from it.
 | xschem/ | leaf cells: bias, cco_pair, ring_restore, pfd, sro, tspc_dff, xor2, clk_buf, dac_unit |
 | spice/ | levels above the leaf cells: dac, sampler_bank, matcid |
 | layout/ | the Magic script of the drawn core, and the KLayout scripts that finish and draw its GDS |
-| benches/ | ngspice decks of the sign-off rows, of the review benches (benches/review.toml) and of the crossed corners (benches/crossed.toml) |
+| benches/ | ngspice decks of the sign-off rows, of the review benches (benches/review.toml, and benches/loop_review.toml for the whole-loop records on the extracted core) and of the crossed corners (benches/crossed.toml) |
 | matcid/ | measurements on the decks' waveforms: edges, slips, codes, pulses, frequency, power, noise, loop gain |
 | tests/ | unit tests of the measurements, their input cases, and the planted faults (tests/faults/) |
 | signoff/ | the configurations of the modulator and of the drawn core, the locked limits and the list of open items (signoff/pending) |

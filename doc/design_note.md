@@ -32,14 +32,14 @@ The modulator meets every transistor row of the specification at the five corner
 | Plan number | Now | Run |
 |---|---|---|
 | Whole-loop delay at most 0.3 Ts | 0.296, 0.340 and 0.265 Ts at typical, slow_cold and fast_hot | bench delay, schematic |
-| Widest PFD pulse after a ±90% step at most 0.8 cycle | 0.79 at typical, 0.81 at slow_cold, 0.86 at slow_hot, 0.70 at fast_cold and 0.81 at fast_hot after +90%, no slip | bench loop, extracted core; make steps not run on this revision |
+| Widest PFD pulse after a ±90% step at most 0.8 cycle | 0.78 to 0.86 at slow_cold over eight step instants, 0.68 to 0.80 at typical over four instants of each sign, 0.85 at slow_hot and 0.83 at fast_hot, no slip in any run | make steps and bench loop, extracted core |
 | g from 0.55 to 0.75 at every corner | 0.540 at slow_hot to 0.777 at fast_cold, 0.687 at typical | bench loopgain, extracted core |
-| 3 sigma of offset plus the nominal code error within 2% FS | 0.38% FS sigma of offset, 1.14% FS at 3 sigma, plus 0.24% FS of code error at typical and up to 1.27% FS at slow_cold | bench cco, extracted core, 23 samples; make mismatch not run on this revision |
+| 3 sigma of offset plus the nominal code error within 2% FS | 0.38% FS sigma of offset, 1.14% FS at 3 sigma, plus 0.86% FS of code error at typical (+0.9), 2.004% FS in all | bench cco, extracted core, 24 samples; make mismatch ran two of four samples (0.16 to 1.03% FS), the other two found no operating point |
 | SRO duty linearity 0.5% | 1.05, 2.11 and 0.97% at typical, slow_cold and fast_hot | bench sro_linearity, schematic |
-| Loop run under 5 minutes at one corner | 11 to 14 minutes on one thread | bench loop, typical and slow_cold |
+| Loop run under 5 minutes at one corner | 11 to 14 minutes on one thread, with seven runs side by side | bench loop, all corners |
 
 The slow corners hold the least slip margin. There the SRO span is smallest, so the mean PFD phase at +90% of full
-scale is near 0.55 cycle, and the ripple takes the widest pulses past 0.9 cycle. Raising the SRO span by 20% lowered
+scale is near 0.55 cycle, and the ripple takes the widest pulses to 0.86 cycle (make steps, no slip). Raising the SRO span by 20% lowered
 the mean phase but raised the ripple by as much (loop-slow-corner-margin.md).
 
 ## Noise and offset
