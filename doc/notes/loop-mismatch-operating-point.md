@@ -9,5 +9,6 @@ This is the failure of the cco deck's samples (bias-rppd-convergence.md), which 
 The loop deck has noopiter, but it keeps its .ic on four ring nodes, which the cco deck gave up for the kick,
 because the rings and SROs must start from unequal stages. The loop deck was left as it is, since every change to
 it so far has moved the transient failures at iref between corners (loop-timestep-iref.md), and the sign-off runs
-the loop at the corners only. A start of the rings and SROs by current kicks at unequal times is the next step, and
-it must be run at every corner and on these samples.
+the loop at the corners only. On a copy of the +0.9 run of sample 1 without the .ic, the operating point converges. A start of the rings and
+SROs by current kicks at unequal times is therefore the next step, and it must be run at every corner and on these
+samples.
