@@ -89,10 +89,11 @@ headroom: netlist
 # block benches at the crossings of the supply, temperature and passive ranges, recorded with the rows they miss
 CROSSINGS = ss_high_supply_cold,ff_low_supply_cold,ff_low_supply_hot,ss_fast_passives,ff_slow_passives
 LOGIC_CROSSINGS = $(CROSSINGS),sf_low_supply_cold,fs_low_supply_cold
+CROSSED_BENCHES = headroom cco sro loopgain pfd logic
 
 crossed: netlist
 	@mkdir -p build/review/crossed
-	@status=0; for bench in headroom cco sro loopgain pfd logic; do \
+	@status=0; for bench in $(CROSSED_BENCHES); do \
 	  corners=$(CROSSINGS); case $$bench in pfd|logic) corners=$(LOGIC_CROSSINGS);; esac; \
 	  $(RECORD) "$$bench" build/review/crossed/$$bench.md schematic $$bench build/review/crossed/$$bench -- \
 	    signoff sim benches/crossed.toml $$bench --corner $$corners --samples 0 -j 8 --out build/review/crossed/$$bench \
@@ -104,7 +105,7 @@ crossed: netlist
 	  echo "The HD3 bench is not in this set. It simulates 5.25 us with the rings running, stops with a time step too small"; \
 	  echo "at four of the five crossings at the default reltol, and did not finish within 30 minutes a crossing at"; \
 	  echo "reltol = 1e-4 on a loaded machine. The input stage's rows at the crossings are covered by headroom and cco."; echo; \
-	  for bench in headroom cco sro loopgain pfd logic; do sed -e '1s/^# /## /' -e '/^Made by/d' build/review/crossed/$$bench.md; echo; done; \
+	  for bench in $(CROSSED_BENCHES); do sed -e '1s/^# /## /' -e '/^Made by/d' build/review/crossed/$$bench.md; echo; done; \
 	} > doc/results/crossed.md; exit $$status
 
 clean:

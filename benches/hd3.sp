@@ -22,9 +22,9 @@ cpdn inn 0 5p
 rpdn inn 0 100meg
 
 * start-up kick in place of a .ic, and gmin stepping first, as in the cco deck
-* the default reltol stops four of the five crossed corners with a time step too small at iref or the ring node
 ikp xcco.p2 0 pwl(0 0 50p 200u 300p 200u 350p 0)
 ikn xcco.n2 0 pwl(0 0 50p 200u 300p 200u 350p 0)
+* the default reltol stops four of the five crossed corners with a time step too small at iref or the ring node
 .option method=gear rshunt=1e12 reltol=1e-4 noopiter
 .control
 save @n.xcco.xmip.nsg13_lv_nmos[ids] @n.xcco.xmin.nsg13_lv_nmos[ids]

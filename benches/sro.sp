@@ -48,6 +48,7 @@ xlb4 phb4 vddd phload
 save v(pha0) v(phb0) v(mid) i(vsa) i(vsb)
 tran 50p 1.15u
 let vm = v(mid)[0]
+let after = tswitch + 20n
 
 * four periods from the second rising edge, sw low and then sw high
 foreach side a b
@@ -57,8 +58,8 @@ let t3 = -1
 let t4 = -1
 meas tran t1 when v(ph{$side}0)=$&vm rise=2
 meas tran t2 when v(ph{$side}0)=$&vm rise=6
-meas tran t3 when v(ph{$side}0)=$&vm rise=2 td=0.92u
-meas tran t4 when v(ph{$side}0)=$&vm rise=6 td=0.92u
+meas tran t3 when v(ph{$side}0)=$&vm rise=2 td=$&after
+meas tran t4 when v(ph{$side}0)=$&vm rise=6 td=$&after
 * a failed meas keeps its old value, so each edge must fall in its own window
 let misplaced = (t1 <= 0) | (t2 >= tswitch) | (t3 <= tswitch) | (t4 <= t3)
 if misplaced

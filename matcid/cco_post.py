@@ -45,6 +45,8 @@ def measure(folder, vddd):
     folder = Path(folder)
     params = read_params(folder / "cco.par")
     iin, t_input = require(params, ["iin", "t_input"], folder / "cco.par")
+    if t_input < WINDOW[1]:
+        raise MeasureError(f"the input steps at {t_input:.3g} s, inside the zero-input window {WINDOW}")
     waves = read_wrdata(folder / "cco.dat")
 
     zero = pair_frequencies(waves, vddd)

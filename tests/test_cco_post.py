@@ -96,6 +96,12 @@ def test_missing_or_garbled_input_current_fails(tmp_path, text):
         measure(tmp_path, 1.2)
 
 
+def test_step_inside_the_zero_input_window_fails(tmp_path):
+    _write_run(tmp_path, params="iin = 4e-06\nt_input = 1.0e-07\n")
+    with pytest.raises(MeasureError, match="zero-input window"):
+        measure(tmp_path, 1.2)
+
+
 def test_gain_run_too_short_fails(tmp_path):
     # a trace that ends 60 ns after the input step has too few periods in the settled part
     _write_run(tmp_path, params="iin = 4e-06\nt_input = 4.4e-07\n")
