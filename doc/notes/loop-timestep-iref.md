@@ -14,7 +14,7 @@ stopped with trap, abstol = 1e-11, vntol = 1e-5, itl4 = 40 and MOS decoupling ga
 
 The nodes that stall carry the most gate capacitance for their conductance. iref has about 13 pF of tail and DAC
 gates on the 76 uS of the degenerated reference diode. chgtol = 1e-15 made a typical loop run 1.7 times longer
-(150 ns in 175 s against 101 s), which CI cannot afford.
+(150 ns of a copy of the sign-off deck, extracted core, in 175 s against 101 s), which CI cannot afford.
 
 The loop deck runs with noopiter and itl4 = 40. With it all seven sign-off loop runs completed, with no slip
 (`signoff sim signoff/matcid.toml loop`, extracted core). hd3 keeps reltol = 1e-4. The cause is not found, and the
