@@ -1,0 +1,22 @@
+current_design sinc3_dec
+
+set clk_period 6.25
+create_clock -name clk -period $clk_period [get_ports clk]
+
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
+set_load 0.010 [all_outputs]
+
+# da and db are launched by the samplers on the rising edge, with the clock-to-output delays
+# measured on transistors at the fast and slow corners; the register takes them on the falling edge
+set codes [get_ports {da[*] db[*]}]
+set_input_delay -clock clk -max 0.563 $codes
+set_input_delay -clock clk -min 0.232 $codes
+
+set_input_delay -clock clk -max [expr {0.2 * $clk_period}] [get_ports rst]
+set_input_delay -clock clk -min 0.0 [get_ports rst]
+
+set_output_delay -clock clk -max [expr {0.2 * $clk_period}] [all_outputs]
+set_output_delay -clock clk -min 0.0 [all_outputs]
