@@ -79,3 +79,14 @@ def _last_before(times, instants):
     found = position >= 0
     last[found] = times[position[found]]
     return last
+
+
+def cycle_phase(edges, instants):
+    """Phase in cycles at each instant, counting rising edges and interpolating between them."""
+    edges = np.asarray(edges, dtype=float)
+    instants = np.asarray(instants, dtype=float)
+    if edges.size < 2 or np.any(np.diff(edges) <= 0):
+        raise MeasureError("need two or more rising edges in time order")
+    if np.any(instants < edges[0]) or np.any(instants > edges[-1]):
+        raise MeasureError("an instant lies outside the edges")
+    return np.interp(instants, edges, np.arange(edges.size, dtype=float))

@@ -1,0 +1,42 @@
+cco pair frequency against ring-node current, differential staircase
+.include $ROOT/spice/dac.spice
+
+.param icm=12u
+
+vvdd vdd 0 {vdd}
+vvddc vddc 0 {vdd}
+vvddd vddd 0 {vddd}
+iiref iref 0 10u
+xbias vdd 0 iref vbc vbn vbs vbln vblp vbhn vbhp bias
+xcco vddc 0 iref vbc vbn vbs inp inn ringp ringn outp outn cco_pair
+
+* dac at mid code: side a to ringp, side b to ringn
+xdac vdd vddd 0 iref vbc 0 0 0 0 0 vddd vddd vddd vddd vddd 0 0 0 0 0 vddd vddd vddd vddd vddd ringp ringn dac
+xrp vddd 0 outp ckp ring_restore
+xrn vddd 0 outn ckn ring_restore
+xpfd vddd 0 ckp ckn up dn pfd
+
+* photodiodes at their standing current
+ipdp inp 0 {icm}
+cpdp inp 0 5p
+rpdp inp 0 100meg
+ipdn inn 0 {icm}
+cpdn inn 0 5p
+rpdn inn 0 100meg
+
+* extra ring-node current, the same staircase into p and out of n
+iextp 0 ringp pwl($STAIR_P)
+iextn 0 ringn pwl($STAIR_N)
+
+.ic v(xcco.p2)=0 v(xcco.n2)=0
+.option method=gear
+.control
+save v(outp) v(xcco.p2) v(xcco.p3) v(xcco.p4) v(xcco.p5) v(outn) v(xcco.n2) v(xcco.n3) v(xcco.n4) v(xcco.n5)
++ v(ringp) v(ringn) i(vvddc) @iextp[current] @iextn[current]
+tran 50p $STOP 0 $MAXSTEP
+set wr_singlescale
+set wr_vecnames
+wrdata cco_steps.dat v(outp) v(xcco.p2) v(xcco.p3) v(xcco.p4) v(xcco.p5) v(outn) v(xcco.n2) v(xcco.n3) v(xcco.n4)
++ v(xcco.n5) v(ringp) v(ringn) i(vvddc) @iextp[current] @iextn[current]
+.endc
+.end

@@ -1,0 +1,66 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from matcid import MeasureError
+from matcid import model_params
+
+TYPICAL = Path(__file__).parent / "cases" / "model" / "typical.params"
+
+
+def text():
+    return TYPICAL.read_text()
+
+
+def replace_line(key, line):
+    lines = [line if raw.split("=")[0].strip() == key else raw for raw in text().splitlines()]
+    return "\n".join(lines)
+
+
+def test_typical_loads():
+    params = model_params.load(TYPICAL)
+    assert params["corner"] == "typical"
+    assert params["cco_p_freq"].size == params["cco_p_current"].size == 11
+    assert model_params.kcco(params) == pytest.approx(2.66e12)
+    assert model_params.unit_current(params) == pytest.approx(7.957e-6)
+    # g from the file's slopes: 2.66 MHz/uA, 2 x 7.957 uA, 10 (0.3733 - 0.1175) fs, Ts^2
+    assert model_params.loop_gain(params) == pytest.approx(2.66e12 * 2 * 7.957e-6 * 10 * 0.2558 / 160e6, rel=1e-6)
+
+
+def test_transfer_is_zero_at_icm_and_follows_the_gain():
+    params = model_params.load(TYPICAL)
+    current, node = model_params.transfer(params)
+    assert np.interp(12e-6, current, node) == pytest.approx(0, abs=1e-15)
+    assert np.interp(22e-6, current, node) == pytest.approx(0.989 * 10e-6)
+
+
+@pytest.mark.parametrize("broken", [
+    replace_line("pfd_reset", "pfd_reset = 165.7e-12\nreset_width = 1e-10"),
+    replace_line("pfd_range", ""),
+    replace_line("cpd", "cpd = 5p"),
+    replace_line("cco_n_freq", "cco_n_freq = 1e8 2e8"),
+    replace_line("input_gain", "input_gain = 1 1 1"),
+    replace_line("dac_b", "dac_b = 8e-6 8e-6 8e-6 8e-6"),
+    replace_line("fs", "fs = 160e6 160e6"),
+    replace_line("fs", "fs 160e6"),
+    replace_line("icm", "icm = 12e-6\nicm = 12e-6"),
+    replace_line("sro_a_duty", "sro_a_duty = 0 0.5 0.25 0.75 1"),
+    replace_line("cco_p_current", "cco_p_current = -4e-05 -3e-05 -2e-05 -1e-05 0 1e-05 2e-05 3e-05 4e-05 5e-05 6e-05"),
+    replace_line("noise_density", "noise_density = " + " ".join(["nan"] * 21)),
+    "",
+])
+def test_bad_file_fails(broken):
+    with pytest.raises(MeasureError):
+        model_params.parse(broken)
+
+
+def test_missing_file_fails():
+    with pytest.raises(OSError):
+        model_params.load(TYPICAL.with_name("absent.params"))
+
+
+def test_flat_text_order():
+    names = [line.split()[0] for line in model_params.flat_text(model_params.load(TYPICAL)).splitlines()]
+    assert names[:4] == ["fs", "icm", "cpd", "input_current"]
+    assert names[-1] == "pfd_range"

@@ -1,0 +1,56 @@
+# Modulator model
+
+matcid_model.sv is a real-number model of the loop, built with Verilator (`verilator --binary`, without
+-march=native) and run from `python3 -m matcid.model`. Time advances in fixed steps of Ts/64. Within a step the
+currents are constant, except that a DAC change splits the step at its own instant, so ring and PFD edges are
+placed exactly rather than on the step grid.
+
+## State and update equations
+
+| State | Update |
+|---|---|
+| cascode currents cP, cN (A) | cX += (iX − cX)(1 − exp(−h gm(cX)/cpd)), with iP = icm + Iin/2, iN = icm − Iin/2 and Iin the input plus the noise sequence |
+| ring phases φP, φN (cycles) | φX += fX(IX) h, with IP = IDAC − T(cP), IN = −IDAC − T(cN), T(c) the integral of input_gain from icm to c, and fX the frequency table |
+| PFD outputs UP, DN | a rising edge of ring P (N) asserts UP (DN); both asserted start a reset that clears them pfd_reset later |
+| SRO states sA, sB (states) | sA += 10 fA h, with fA the high frequency while the delayed UP is asserted, else the low one (B with DN) |
+| DAC current IDAC (A, into node P) | from clock k + delay_clk_dac: Σ a_i (1 − da_i) + Σ b_i db_i − ½ Σ (a_i + b_i) |
+
+A ring edge falls where its phase crosses a whole cycle, found by linear interpolation inside the piece. A PFD
+input edge is lost, and counted, when its own output is already asserted or when it arrives within the blanking
+time after a reset starts, which is the longer of pfd_reset and (1 − pfd_range) periods of the leading ring. UP
+and DN reach the SROs delay_cco_sro after the edges that move them. The widest PFD pulse is the phase that the
+leading ring advances between its own edge and the lagging ring's edge.
+
+At every clock edge each SRO state is truncated to a whole state n, and stage j of the ring reads
+⌊((n mod 10) + 4 − j)/5⌋ mod 2. The XOR of these five bits with those of the previous clock gives da (SRO A) and
+db (SRO B), cA and cB are their counts and the code is d = cB − cA.
+
+The SRO low and high frequencies are the least-squares line of the sro_a and sro_b tables at duty 0 and 1, so
+the curvature of a measured table is not modelled. DAC to ring node is a pure delay.
+
+## Parameters and noise
+
+The parameter file of a corner is read by matcid/model_params.py, which lists its keys and refuses an unknown or
+missing key, a value that is not a number and tables of unequal length or coverage. The loader writes the
+model's own flat file (a name, a count and the values of every block, in the order that the model reads them).
+Kcco is scaled at run time (+kcco_scale) to set the loop gain, which matcid/model_params.py computes as
+Kcco · 2 Iu · 10 (fH − fL) · Ts² from the slopes of the tables.
+
+The input noise is a Gaussian sequence at 8 fs with a fixed seed, shaped in frequency to noise_density
+(interpolated on log axes and held flat past the ends of the table). For sndr_ring_db the density is the root sum
+square of noise_density and ring_noise_density, so that figure is an estimate.
+
+## Runs
+
+| Command | Figures |
+|---|---|
+| `python3 -m matcid.model FILE` | sndr_db at the file's g, sndr_g045_db and sndr_g110_db with Kcco scaled, sndr_ring_db, lost_edges beside each |
+| `python3 -m matcid.model FILE --mode dc` | mean code over clocks 32 to 95 at DC inputs of −0.9 to +0.9 FS, plain and corrected by the CCO phase change (phase_corrected_mean in matcid/codes.py) |
+| `python3 -m matcid.model FILE --mode steps` | lost edges and widest PFD pulse after 400 steps from 0 to ±0.9 FS and back, held 40 clocks each |
+
+Each SNDR run settles for 512 clocks and then takes 16384 codes into matcid/sndr.py, with a −3 dBFS tone at
+bin 61. Step j lands at clock 64 + 40 j plus the fraction of a clock given by j times the golden ratio, so
+the steps meet the rings and SROs at spread phases. `--loop-gain` sets g for every run of a mode. The run folder
+(build/model/CORNER) keeps the flat file, the noise sequences and the output of each run, one line per clock:
+clock, d, da, db, lost edges, widest PFD pulse, phase of ring N less ring P at the clock's DAC change, and the
+noiseless input in uA.
