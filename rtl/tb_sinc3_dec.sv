@@ -19,8 +19,10 @@ module tb_sinc3_dec;
 
     always #(PERIOD / 2) clk = ~clk;
 
-    // code stream
+    // codes and the da, db words that carry them
     int codes[$];
+    logic [4:0] words_a[$];
+    logic [4:0] words_b[$];
 
     function automatic bit is_integer(string word);
         int start = (word.substr(0, 0) == "-" || word.substr(0, 0) == "+") ? 1 : 0;
@@ -56,7 +58,52 @@ module tb_sinc3_dec;
             value = word.atoi();
             if (value < -5 || value > 5)
                 $fatal(1, "%s:%0d: code %0d outside -5 to 5", path, line_number, value);
-            codes.push_back(value);
+            push_code(value);
+        end
+        $fclose(file);
+    endtask
+
+    function automatic bit is_word(string word);
+        if (word.len() != 5)
+            return 0;
+        for (int i = 0; i < 5; i++)
+            if (word[i] != "0" && word[i] != "1")
+                return 0;
+        return 1;
+    endfunction
+
+    function automatic logic [4:0] word_bits(string word);
+        logic [4:0] bits;
+
+        for (int i = 0; i < 5; i++)
+            bits[4 - i] = (word[i] == "1");
+        return bits;
+    endfunction
+
+    // the model's stream keeps its own bit patterns, and its code is worked out here from them
+    task automatic read_stream(input string path);
+        int file;
+        int line_number;
+        int words;
+        string line;
+        string word_a;
+        string word_b;
+        string rest;
+
+        file = $fopen(path, "r");
+        if (file == 0)
+            $fatal(1, "cannot open model stream %s", path);
+        line_number = 0;
+        while ($fgets(line, file) > 0) begin
+            line_number++;
+            words = $sscanf(line, "%s %s %s", word_a, word_b, rest);
+            if (words <= 0 || word_a.substr(0, 0) == "#")
+                continue;
+            if (words != 2 || !is_word(word_a) || !is_word(word_b))
+                $fatal(1, "%s:%0d: not two 5-bit words da db: %s", path, line_number, line);
+            words_a.push_back(word_bits(word_a));
+            words_b.push_back(word_bits(word_b));
+            codes.push_back($countones(word_bits(word_b)) - $countones(word_bits(word_a)));
         end
         $fclose(file);
     endtask
@@ -114,20 +161,44 @@ module tb_sinc3_dec;
 
     int both_sides = 0;
 
+    task automatic split_code(input int code, output logic [4:0] bits_a, output logic [4:0] bits_b);
+        int low = (code < 0) ? -code : 0;
+        int high = (code > 0) ? 5 - code : 5;
+        int ones_a = low + {$random(seed)} % (high - low + 1);
+
+        bits_a = spread(ones_a);
+        bits_b = spread(ones_a + code);
+        if (ones_a > 0 && ones_a + code > 0)
+            both_sides++;
+    endtask
+
+    task automatic push_code(int code);
+        logic [4:0] bits_a;
+        logic [4:0] bits_b;
+
+        split_code(code, bits_a, bits_b);
+        codes.push_back(code);
+        words_a.push_back(bits_a);
+        words_b.push_back(bits_b);
+    endtask
+
     // the samplers' clock-to-output delay, 232 to 563 ps
     task automatic launch_delay();
         #(232 + {$random(seed)} % 332);
     endtask
 
-    task automatic present(int code);
-        int low = (code < 0) ? -code : 0;
-        int high = (code > 0) ? 5 - code : 5;
-        int ones_a = low + {$random(seed)} % (high - low + 1);
+    task automatic present(int index);
+        da <= words_a[index];
+        db <= words_b[index];
+    endtask
 
-        da <= spread(ones_a);
-        db <= spread(ones_a + code);
-        if (ones_a > 0 && ones_a + code > 0)
-            both_sides++;
+    task automatic present_any();
+        logic [4:0] bits_a;
+        logic [4:0] bits_b;
+
+        split_code($random(seed) % 6, bits_a, bits_b);
+        da <= bits_a;
+        db <= bits_b;
     endtask
 
     // each segment starts at a reset release and ends with the next reset
@@ -135,7 +206,7 @@ module tb_sinc3_dec;
     int outputs = 0;
     int expected = 0;
 
-    task automatic run_segment(int first, int count);
+    task automatic run_segment(int first, int count, inout int checked);
         int m;
         int want;
 
@@ -144,9 +215,9 @@ module tb_sinc3_dec;
             launch_delay();
             rst <= (n == count);
             if (n < count)
-                present(codes[first + n]);
+                present(first + n);
             else
-                present($random(seed) % 6);
+                present_any();
             @(negedge clk);
             if (n >= RATIO + LATENCY - 1 && (n - (RATIO + LATENCY - 1)) % RATIO == 0) begin
                 m = (n - (RATIO + LATENCY - 1)) / RATIO;
@@ -157,6 +228,7 @@ module tb_sinc3_dec;
                     $display("segment at %0d, output %0d: valid is %b", first, m, valid);
                 end else begin
                     outputs++;
+                    checked++;
                     if ($signed(dout) !== want) begin
                         failures++;
                         if (failures <= 20)
@@ -174,7 +246,7 @@ module tb_sinc3_dec;
         for (int n = 1; n < cycles; n++) begin
             @(posedge clk);
             launch_delay();
-            present($random(seed) % 6);
+            present_any();
             @(negedge clk);
             if (valid !== 1'b0) begin
                 failures++;
@@ -183,28 +255,47 @@ module tb_sinc3_dec;
         end
     endtask
 
+    string stream_path;
     string path;
+    int model_clocks;
+    int synthetic_clocks;
     int split;
+    int model_outputs = 0;
+    int synthetic_outputs = 0;
 
     initial begin
+        if (!$value$plusargs("model=%s", stream_path))
+            $fatal(1, "no model stream given (+model=FILE)");
         if (!$value$plusargs("codes=%s", path))
             $fatal(1, "no code file given (+codes=FILE)");
-        read_codes(path);
         make_kernel();
-        if (codes.size() < 2 * (TAPS + LATENCY + RATIO))
-            $fatal(1, "%s holds %0d codes, too few for two segments", path, codes.size());
-        split = codes.size() / 2;
 
+        read_stream(stream_path);
+        model_clocks = codes.size();
+        if (model_clocks < TAPS + LATENCY + RATIO)
+            $fatal(1, "%s holds %0d clocks, too few for one segment", stream_path, model_clocks);
+        read_codes(path);
+        synthetic_clocks = codes.size() - model_clocks;
+        if (synthetic_clocks < 2 * (TAPS + LATENCY + RATIO))
+            $fatal(1, "%s holds %0d codes, too few for two segments", path, synthetic_clocks);
+        split = synthetic_clocks / 2;
+
+        // model stream first, then the synthetic codes in two segments
         repeat (RESET_CYCLES) @(posedge clk);
-        run_segment(0, split);
+        run_segment(0, model_clocks, model_outputs);
         hold_reset(RESET_CYCLES);
-        run_segment(split, codes.size() - split);
+        run_segment(model_clocks, split, synthetic_outputs);
+        hold_reset(RESET_CYCLES);
+        run_segment(model_clocks + split, synthetic_clocks - split, synthetic_outputs);
 
-        if (outputs == 0 || expected == 0)
+        if (model_outputs == 0 || synthetic_outputs == 0)
             failures++;
-        $display("codes = %0d", codes.size());
+        $display("model_clocks = %0d", model_clocks);
+        $display("synthetic_clocks = %0d", synthetic_clocks);
         $display("outputs = %0d of %0d", outputs, expected);
         $display("both_sides = %0d", both_sides);
+        $display("model_outputs = %0d", model_outputs);
+        $display("synthetic_outputs = %0d", synthetic_outputs);
         $display("failures = %0d", failures);
         $finish;
     end
