@@ -47,6 +47,7 @@ square of noise_density and ring_noise_density, so that figure is an estimate.
 | `python3 -m matcid.model FILE` | sndr_db at the file's g, sndr_g045_db and sndr_g110_db with Kcco scaled, sndr_ring_db, lost_edges beside each |
 | `python3 -m matcid.model FILE --mode dc` | mean code over clocks 32 to 95 at DC inputs of −0.9 to +0.9 FS, plain and corrected by the CCO phase change (phase_corrected_mean in matcid/codes.py) |
 | `python3 -m matcid.model FILE --mode steps` | lost edges and widest PFD pulse after 400 steps from 0 to ±0.9 FS and back, held 40 clocks each |
+| `python3 -m matcid.model FILE --mode codes [--clocks N]` | the da and db bits of every clock (bits.txt) for a −3 dBFS tone at bin 61 on a DC part of 0.1 FS, which the decimator testbench reads |
 
 Each SNDR run settles for 512 clocks and then takes 16384 codes into matcid/sndr.py, with a −3 dBFS tone at
 bin 61. Step j lands at clock 64 + 40 j plus the fraction of a clock given by j times the golden ratio, so
