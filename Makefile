@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist loop test clean polarity hd3 sro-linearity delay pfd logic review steps mismatch headroom crossed
+.PHONY: all netlist loop test clean polarity hd3 sro-linearity delay pfd logic review steps mismatch headroom crossed power
 
 all: netlist
 
@@ -28,13 +28,14 @@ loop: netlist
 	signoff sim signoff/matcid.toml loop --corner typical --at step=0.9
 
 test: netlist
-	python3 -m pytest -q tests
-	@# the configurations run side by side, since the long loop runs leave cores idle
+	@# the unit tests and the configurations run side by side, since the long loop runs leave cores idle
 	@mkdir -p build/logs; status=0; pids=""; \
+	python3 -m pytest -q tests > build/logs/pytest.log 2>&1 & pids="$$!"; \
 	for config in $(CONFIGS); do \
 	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
+	cat build/logs/pytest.log; \
 	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
 	echo "pending rows:"; cat signoff/pending; \
 	exit $$status
@@ -66,7 +67,11 @@ logic: netlist
 	$(RECORD) "Sampler bank, XORs and clock buffer" doc/results/logic.md schematic logic build/review/logic -- \
 	  signoff sim benches/review.toml logic --corner typical,slow_cold,fast_hot -j 3 --out build/review/logic
 
-review: polarity hd3 sro-linearity delay pfd logic
+power: netlist
+	$(RECORD) "Supply power by block" doc/results/power.md schematic power build/review/power -- \
+	  signoff sim benches/review.toml power --corner typical --out build/review/power
+
+review: polarity hd3 sro-linearity delay pfd logic power
 
 # whole-loop runs, kept out of review for their length
 LOOP_COLUMNS = --columns=slips,peak_phase_cycles,code_error_pct,peak_up_cycles,peak_dn_cycles,mean_code,ideal_code
@@ -128,3 +133,28 @@ layout:
 layout-png:
 	@test -s build/layout/cco_pair.gds || $(MAKE) layout
 	klayout -zz -r layout/render.py -rd gds=build/layout/cco_pair.gds -rd png=doc/cco_pair_layout.png
+
+# real-number model: built once before the corners run it side by side
+.PHONY: model slips datasheet
+
+test: model
+
+model:
+	python3 -c "from matcid.model import build; print(build())"
+
+# model slips over 400 step instants at each corner's own g and delay, with the block parameters of that corner
+CORNERS := typical,slow_hot,slow_cold,fast_cold,fast_hot
+SLIPS_COLUMNS = --columns=loop_gain,loop_delay_ts,lost_edges_steps,steps_with_lost_edges,widest_pfd_cycles_steps,lost_edges_returns,widest_pfd_cycles_returns,sndr_db
+
+slips: netlist layout model
+	$(RECORD) "Model slips over 400 step instants" doc/results/slips.md "model, block parameters from the extracted core" model build/review/model $(SLIPS_COLUMNS) -- \
+	  signoff sim signoff/matcid.toml model --corner $(CORNERS) -j 5 --out build/review/model
+
+# datasheet plots from the last sign-off run (make test) of the model and of the typical loop at +0.9
+SIGNOFF_SPEC := build/signoff/matcid/spec
+
+datasheet:
+	@mkdir -p build/datasheet/params
+	cp $(SIGNOFF_SPEC)/model/*/*.params build/datasheet/params/
+	python3 -m matcid.plots doc/plots --params build/datasheet/params/typical.params --corners build/datasheet/params \
+	  --loop $(SIGNOFF_SPEC)/loop/typical_step_0.9/loop.dat

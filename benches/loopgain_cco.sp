@@ -31,10 +31,10 @@ set wr_singlescale
 set wr_vecnames
 alterparam delta=-2u
 reset
-tran 50p 300n
+tran 50p 200n
 wrdata lg_cco_minus.dat v(ckp) v(ckn) @n.xdac.xa0.xm1.nsg13_lv_pmos[ids] @n.xdac.xb0.xm1.nsg13_lv_pmos[ids]
 alterparam delta=2u
 reset
-tran 50p 300n
+tran 50p 200n
 wrdata lg_cco_plus.dat v(ckp) v(ckn) @n.xdac.xa0.xm1.nsg13_lv_pmos[ids] @n.xdac.xb0.xm1.nsg13_lv_pmos[ids]
 .endc

@@ -13,7 +13,7 @@ from matcid.waves import read_wrdata
 
 FS = 160e6
 DELTA = 2e-6
-CCO_WINDOW = (100e-9, 300e-9)
+CCO_WINDOW = (60e-9, 200e-9)
 SRO_WINDOW = (150e-9, 500e-9)
 
 

@@ -1,0 +1,795 @@
+"""Block simulations at one corner for the real-number model, and its parameter file."""
+
+import math
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from matcid import MeasureError
+from matcid.delay_post import clock_to_outputs, follow_delays
+from matcid.edges import find_edges
+from matcid.noise_post import DEVICE, ROW_DEVICES, SINK_DEVICES, cco_labels, read_noise, ring_limit, thermal_current
+from matcid.waves import read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "model" / "blocks"
+FS = 160e6
+ICM = 12e-6
+CPD = 5e-12
+RPD = 100e6
+PULSE_PERIOD = 5e-9
+UNITS = 5
+
+# staircase of extra ring-node current into p (n gets the opposite): level, length, measuring window at its end.
+# The zero level comes twice, at start-up and on the way up, and the two must agree. A window of zero marks the
+# segment in which dac unit a0 moves from ring node p to n at its start and back at its end. The steps settle for
+# 45 ns because at slow_cold a ring-node step settles with a time constant of about 15 ns.
+CCO_STEPS = (
+    (0.0, 45e-9, 15e-9),
+    (0.0, 40e-9, 0.0),
+    (-50e-6, 115e-9, 80e-9),
+    (-37.5e-6, 75e-9, 30e-9),
+    (-25e-6, 60e-9, 15e-9),
+    (-12.5e-6, 60e-9, 15e-9),
+    (0.0, 60e-9, 15e-9),
+    (12.5e-6, 60e-9, 15e-9),
+    (25e-6, 60e-9, 15e-9),
+    (37.5e-6, 75e-9, 30e-9),
+    (50e-6, 115e-9, 80e-9),
+)
+FLIP_BEFORE = 15e-9
+FLIP_AFTER = (5e-9, 35e-9)
+DELAY_SPAN = 25e-9
+STEP_EDGE = 0.2e-9
+ZERO_REPEAT_TOLERANCE = 0.01
+SOURCE_TOLERANCE = 0.1e-6
+
+# sw duty segments of one sro: duty, length, measuring window at its end, all whole pulse periods. Duty 0 comes
+# twice and the two must agree; the steps from 0 to 1 and back give the switching delay.
+SRO_SEGMENTS = (
+    (0.0, 150e-9, 130e-9),
+    (1.0, 50e-9, 40e-9),
+    (0.0, 140e-9, 130e-9),
+    (0.25, 90e-9, 80e-9),
+    (0.5, 70e-9, 60e-9),
+    (0.75, 60e-9, 50e-9),
+)
+SRO_TAIL = 10e-9
+SRO_DUTIES = (0.0, 0.25, 0.5, 0.75, 1.0)
+SRO_REPEAT_TOLERANCE = 0.005
+SWITCH_SETTLE = 2e-9
+DUTY_TOLERANCE = 0.01
+CLOCK_WINDOW = (10e-9, 45e-9)
+
+PFD_CASES = (("half", 0.5), ("lag92", 0.92), ("lag94", 0.94), ("lag96", 0.96), ("lag98", 0.98))
+PFD_FIRST_EDGE = 1e-9
+PFD_PERIODS = (3, 9)
+
+INPUT_CURRENT = np.arange(0, 24.001e-6, 2e-6)
+NOISE_FREQS = np.logspace(4, 8, 21)
+NOISE_TOLERANCE = 0.05
+DAC_TOLERANCE = 0.005
+CLOCK_TOLERANCE = 0.005
+
+SCALARS = ("fs", "icm", "cpd", "delay_cco_sro", "delay_clk_dac", "pfd_reset", "pfd_range")
+TABLES = (
+    ("input_current", "input_gm", "input_gain"),
+    ("cco_p_current", "cco_p_freq"),
+    ("cco_n_current", "cco_n_freq"),
+    ("sro_a_duty", "sro_a_freq"),
+    ("sro_b_duty", "sro_b_freq"),
+    ("noise_freq", "noise_density", "ring_noise_density"),
+)
+VECTORS = {"dac_a": UNITS, "dac_b": UNITS}
+# loose bounds of a working block at any corner, so that a broken bench cannot pass a wild figure to the model
+RANGES = {
+    "delay_cco_sro": (0.1e-9, 3e-9),
+    "delay_clk_dac": (0.1e-9, 3e-9),
+    "pfd_reset": (30e-12, 600e-12),
+    "pfd_range": (0.8, 1.0),
+    "input_gm": (1e-5, 1e-2),
+    "input_gain": (0.5, 1.05),
+    "cco_p_freq": (1e6, 1e9),
+    "cco_n_freq": (1e6, 1e9),
+    "sro_a_freq": (5e6, 150e6),
+    "sro_b_freq": (5e6, 150e6),
+    "dac_a": (4e-6, 16e-6),
+    "dac_b": (4e-6, 16e-6),
+    "noise_density": (1e-13, 1e-9),
+    "ring_noise_density": (1e-13, 1e-9),
+}
+KEYS = ("corner",) + SCALARS + tuple(key for group in TABLES for key in group) + tuple(VECTORS)
+
+
+# parameter file
+
+def format_params(params):
+    lines = [f"# block simulations of model/blocks at corner {params.get('corner')}, written by matcid.blocks"]
+    for key in KEYS:
+        if key not in params:
+            raise MeasureError(f"no value for {key}")
+        value = params[key]
+        if key == "corner":
+            lines.append(f"corner = {value}")
+        else:
+            # adding zero turns -0 into 0
+            lines.append(f"{key} = " + " ".join(f"{number + 0.0:.6g}" for number in np.atleast_1d(value)))
+    unknown = sorted(set(params) - set(KEYS))
+    if unknown:
+        raise MeasureError(f"unknown keys {', '.join(unknown)}")
+    return "\n".join(lines) + "\n"
+
+
+def parse_params(text, source="parameter file"):
+    found = {}
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.split("#", 1)[0].strip()
+        if not line:
+            continue
+        key, equals, value = line.partition("=")
+        key, words = key.strip(), value.split()
+        if not equals or not key or not words:
+            raise MeasureError(f"{source}:{number}: expected 'key = value', got '{raw.strip()}'")
+        if key not in KEYS:
+            raise MeasureError(f"{source}:{number}: unknown key {key}")
+        if key in found:
+            raise MeasureError(f"{source}:{number}: {key} given twice")
+        if key == "corner":
+            if len(words) != 1:
+                raise MeasureError(f"{source}:{number}: the corner is one word")
+            found[key] = words[0]
+            continue
+        try:
+            values = np.array([float(word) for word in words])
+        except ValueError:
+            raise MeasureError(f"{source}:{number}: {key} has a value that is not a number") from None
+        if not np.all(np.isfinite(values)):
+            raise MeasureError(f"{source}:{number}: {key} is not finite")
+        found[key] = values
+
+    missing = [key for key in KEYS if key not in found]
+    if missing:
+        raise MeasureError(f"{source}: missing {', '.join(missing)}")
+    for key in SCALARS:
+        if found[key].size != 1:
+            raise MeasureError(f"{source}: {key} takes one value")
+        found[key] = float(found[key][0])
+    for group in TABLES:
+        sizes = {found[key].size for key in group}
+        if len(sizes) != 1:
+            raise MeasureError(f"{source}: tables {', '.join(group)} differ in length")
+    for key, size in VECTORS.items():
+        if found[key].size != size:
+            raise MeasureError(f"{source}: {key} takes {size} values")
+    return found
+
+
+def check_ranges(params, ranges=RANGES):
+    for key, (low, high) in ranges.items():
+        values = np.atleast_1d(params[key])
+        if np.any(values < low) or np.any(values > high):
+            raise MeasureError(f"{key} = {' '.join(f'{v:.4g}' for v in values)} lies outside {low:g} to {high:g}")
+
+
+def write_param_file(path, params):
+    text = format_params(params)
+    check_ranges(parse_params(text, str(path)))
+    Path(path).write_text(text)
+
+
+def read_param_file(path):
+    return parse_params(Path(path).read_text(), str(path))
+
+
+# stimuli
+
+def staircase(steps, edge=STEP_EDGE, sign=1.0):
+    """PWL text of a current staircase from (level, length, window) steps, each level reached edge after its start."""
+    points, start = [], 0.0
+    for index, (level, length, _) in enumerate(steps):
+        points += [(start + edge if index else 0.0, level), (start + length, level)]
+        start += length
+    return " ".join(f"{moment:.6g} {sign * level:.6g}" for moment, level in points)
+
+
+def step_windows(steps):
+    """(level, start, stop) of each step's measuring window."""
+    windows, start = [], 0.0
+    for level, length, window in steps:
+        if not 0 <= window < length:
+            raise MeasureError(f"a window of {window:g} s does not fit a step of {length:g} s")
+        if window:
+            windows.append((level, start + length - window, start + length))
+        start += length
+    return windows
+
+
+def flip_segment(steps):
+    """Start and end of the segment without a window, in which a dac unit is moved."""
+    start = 0.0
+    for _, length, window in steps:
+        if not window:
+            return start, start + length
+        start += length
+    raise MeasureError("the staircase has no segment for the dac unit")
+
+
+def select_pwl(begin, end, edge=40e-12):
+    return f"0 0 {begin:.6g} 0 {begin + edge:.6g} {{vddd}} {end:.6g} {{vddd}} {end + edge:.6g} 0"
+
+
+def drive_pwl(segments, period=PULSE_PERIOD, edge=50e-12):
+    """PWL text of the inverting driver's input: low for duty times each period, each edge centred on its instant."""
+    changes, start = [], 0.0
+    for duty, length, window in segments:
+        count = round(length / period)
+        if max(abs(count * period - length), abs(round(window / period) * period - window)) > 1e-15:
+            raise MeasureError("sro segments and windows must be whole pulse periods")
+        for k in range(count):
+            begin = start + k * period
+            if duty >= 1:
+                changes.append((begin, "0"))
+            elif duty > 0:
+                changes += [(begin, "0"), (begin + duty * period, "{vddd}")]
+            else:
+                changes.append((begin, "{vddd}"))
+        start += length
+    level = changes[0][1]
+    points = [(0.0, level)]
+    for moment, new in changes[1:]:
+        if new != level:
+            points += [(moment - edge / 2, level), (moment + edge / 2, new)]
+            level = new
+    points.append((start, level))
+    return " ".join(f"{moment:.6g} {value}" for moment, value in points)
+
+
+# measurements
+
+def ring_crossings(time, taps, level):
+    """Sorted crossings of every tap of a five-stage ring; ten make one period."""
+    crossings = []
+    for values in taps:
+        edges = find_edges(time, values, level, 0.1 * level)
+        crossings += [*edges.rising, *edges.falling]
+    return np.sort(np.asarray(crossings, dtype=float))
+
+
+def ring_frequency(time, taps, level, start, stop):
+    """Frequency of a ring from its tap crossings in start..stop, averaged over every whole period found there."""
+    crossings = ring_crossings(time, taps, level)
+    crossings = crossings[(crossings >= start) & (crossings <= stop)]
+    if crossings.size < 11:
+        raise MeasureError(f"{crossings.size} ring crossings in {start:g}..{stop:g} s, at least 11 needed")
+    return float(1 / np.mean(crossings[10:] - crossings[:-10]))
+
+
+def mean_over(time, values, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.sum(inside) < 2:
+        raise MeasureError(f"no samples in {start:g}..{stop:g} s")
+    time, values = time[inside], values[inside]
+    area = np.sum((values[1:] + values[:-1]) * np.diff(time)) / 2
+    return float(area / (time[-1] - time[0]))
+
+
+def check_rising(name, abscissa, values):
+    if np.any(np.diff(abscissa) <= 0):
+        raise MeasureError(f"{name}: the abscissa does not rise")
+    if np.any(np.diff(values) <= 0):
+        raise MeasureError(f"{name}: does not rise at every point ({' '.join(f'{v:.4g}' for v in values)})")
+
+
+def cco_tables(waves, steps):
+    """Frequency tables of both rings against their extra ring-node current, and the figures that check them."""
+    figures, rows = {}, {"p": [], "n": []}
+    for index, (level, start, stop) in enumerate(step_windows(steps)):
+        for side, sign in (("p", 1.0), ("n", -1.0)):
+            forced = mean_over(waves.time, waves[f"@iext{side}[current]"], start, stop)
+            if abs(forced - sign * level) > SOURCE_TOLERANCE:
+                raise MeasureError(f"step {index}: the source into ring {side} carries {forced:.4g} A, "
+                                   f"{sign * level:.4g} A programmed")
+            ring = mean_over(waves.time, waves[f"ring{side}"], start, stop)
+            taps = [waves[f"out{side}"]] + [waves[f"xcco.{side}{k}"] for k in range(2, 6)]
+            rows[side].append((sign * level, ring_frequency(waves.time, taps, ring / 2, start, stop), ring))
+
+    tables = {}
+    for side in "pn":
+        levels = np.array([row[0] for row in rows[side]])
+        zeros = np.flatnonzero(levels == 0)
+        if zeros.size != 2:
+            raise MeasureError("the staircase must visit zero twice")
+        first, again = (rows[side][k][1] for k in zeros)
+        figures[f"cco_{side}_zero_first_hz"] = first
+        figures[f"cco_{side}_zero_again_hz"] = again
+        if abs(again / first - 1) > ZERO_REPEAT_TOLERANCE:
+            raise MeasureError(f"ring {side} runs at {first:.5g} Hz at start-up and {again:.5g} Hz at the repeated "
+                               f"zero step, more than {ZERO_REPEAT_TOLERANCE:.0%} apart")
+        kept = sorted(row for k, row in enumerate(rows[side]) if k != zeros[0])
+        current = np.array([row[0] for row in kept])
+        freq = np.array([row[1] for row in kept])
+        check_rising(f"cco {side} frequency against current", current, freq)
+        tables[side] = (current, freq)
+        figures[f"ring_{side}_volts"] = rows[side][zeros[1]][2]
+    return tables, figures
+
+
+def slope_at_zero(current, freq):
+    """Central difference about the table's zero point, in Hz/A."""
+    middle = int(np.flatnonzero(current == 0)[0])
+    if middle == 0 or middle == current.size - 1:
+        raise MeasureError("the table has no points on both sides of zero")
+    return float((freq[middle + 1] - freq[middle - 1]) / (current[middle + 1] - current[middle - 1]))
+
+
+def ring_phase_at(time, taps, level, instants):
+    crossings = ring_crossings(time, taps, level)
+    if crossings.size < 20:
+        raise MeasureError("the ring made fewer than two periods")
+    instants = np.asarray(instants, dtype=float)
+    if instants.min() < crossings[0] or instants.max() > crossings[-1]:
+        raise MeasureError("an instant lies outside the ring's crossings")
+    return np.interp(instants, crossings, np.arange(crossings.size) / 10.0)
+
+
+def sro_mean_frequency(time, taps, level, start, stop):
+    """Mean rate of a ring in start..stop: one slope fitted to every crossing sequence (a tap's rising or falling
+    crossings), each with its own offset, so that unequal stage delays and the ripple of the sw pulses average out."""
+    products, squares, used = 0.0, 0.0, 0
+    for values in taps:
+        edges = find_edges(time, values, level, 0.1 * level)
+        for crossings in (edges.rising, edges.falling):
+            inside = crossings[(crossings >= start) & (crossings <= stop)]
+            if inside.size < 2:
+                continue
+            centred = inside - inside.mean()
+            cycles = np.arange(inside.size) - (inside.size - 1) / 2
+            products += np.sum(centred * cycles)
+            squares += np.sum(centred ** 2)
+            used += 1
+    if used < 5:
+        raise MeasureError(f"only {used} crossing sequences have two crossings in {start:g}..{stop:g} s")
+    return float(products / squares)
+
+
+def pulse_duty(time, values, level, start, stop):
+    """Share of start..stop for which the signal is below level, from the interpolated crossings."""
+    edges = find_edges(time, values, level, 0.1 * level)
+    falls = edges.falling[(edges.falling >= start) & (edges.falling <= stop)]
+    rises = edges.rising[(edges.rising > falls[0])] if falls.size else np.empty(0)
+    count = min(falls.size, rises.size)
+    if count < 2:
+        raise MeasureError("fewer than two low pulses in the window")
+    falls, rises = falls[:count], rises[:count]
+    return float(np.mean(rises - falls) / np.median(np.diff(falls)))
+
+
+def segment_windows(segments):
+    """(duty, segment start, window start, segment end) of each sro segment."""
+    rows, start = [], 0.0
+    for duty, length, window in segments:
+        if not 0 < window <= length:
+            raise MeasureError(f"a window of {window:g} s does not fit a segment of {length:g} s")
+        rows.append((duty, start, start + length - window, start + length))
+        start += length
+    return rows
+
+
+def rate_step_delay(time, taps, level, instant, rate_before, rate_after, settle=SWITCH_SETTLE):
+    """Delay after instant at which a ring changes rate, from one crossing before and one after on each sequence.
+
+    Each tap's rising (and falling) crossings are one period apart, so between the last one before instant and the
+    first one after instant + settle the ring advanced a whole number of cycles at the two known rates."""
+    if rate_before == rate_after:
+        raise MeasureError("the rates before and after the step are equal")
+    delays = []
+    for values in taps:
+        edges = find_edges(time, values, level, 0.1 * level)
+        for crossings in (edges.rising, edges.falling):
+            before = crossings[crossings < instant]
+            after = crossings[crossings > instant + settle]
+            if not before.size or not after.size:
+                raise MeasureError("a tap has no crossing on one side of the rate step")
+            cycles = np.flatnonzero(crossings == after[0])[0] - np.flatnonzero(crossings == before[-1])[0]
+            delays.append((cycles - rate_before * (instant - before[-1]) - rate_after * (after[0] - instant))
+                          / (rate_before - rate_after))
+    return float(np.mean(delays))
+
+
+def sro_figures(waves, vdd, vddd, segments=SRO_SEGMENTS):
+    """Mean frequency at each duty, the sw duty check and the switching delays of one sro."""
+    taps = [waves[f"ph{k}"] for k in range(5)]
+    level = vdd / 2
+    rows = segment_windows(segments)
+    measured = [(duty, sro_mean_frequency(waves.time, taps, level, begin, end)) for duty, _, begin, end in rows]
+    lows = [freq for duty, freq in measured if duty == 0]
+    if len(lows) != 2 or abs(lows[1] / lows[0] - 1) > SRO_REPEAT_TOLERANCE:
+        raise MeasureError(f"the two duty-0 segments give {' and '.join(f'{f:.5g}' for f in lows)} Hz")
+    figures = {"sro_low_first_hz": lows[0], "sro_low_again_hz": lows[1]}
+    by_duty = {duty: freq for duty, freq in measured[1:]}
+    if sorted(by_duty) != sorted(SRO_DUTIES):
+        raise MeasureError("the sro segments do not cover every duty of the table")
+    freq = np.array([by_duty[duty] for duty in SRO_DUTIES])
+    check_rising("sro frequency against duty", np.array(SRO_DUTIES), freq)
+
+    for duty, _, begin, end in rows:
+        if 0 < duty < 1:
+            high = 1 - pulse_duty(waves.time, waves["sw"], vddd / 2, begin, end)
+            figures[f"sro_sw_duty_{round(100 * duty)}"] = high
+            if abs(high - duty) > DUTY_TOLERANCE:
+                raise MeasureError(f"sw is high {high:.4f} of the time where {duty} is programmed")
+
+    # rate steps at the start of the duty-1 segment and of the duty-0 segment after it
+    rise_at, fall_at = rows[1][1], rows[2][1]
+    if not (rows[0][0] == 0 and rows[1][0] == 1 and rows[2][0] == 0):
+        raise MeasureError("the sro segments must begin with duties 0, 1, 0")
+    edges = find_edges(waves.time, waves["sw"], vddd / 2, 0.1 * vddd / 2)
+    sw_rise = edges.rising[(edges.rising > rise_at - 1e-9) & (edges.rising < rise_at + 1e-9)]
+    sw_fall = edges.falling[(edges.falling > fall_at - 1e-9) & (edges.falling < fall_at + 1e-9)]
+    if sw_rise.size != 1 or sw_fall.size != 1:
+        raise MeasureError("sw does not switch once at each rate step")
+    figures["sro_delay_rise_s"] = rate_step_delay(waves.time, taps, level, sw_rise[0], lows[0], by_duty[1.0])
+    figures["sro_delay_fall_s"] = rate_step_delay(waves.time, taps, level, sw_fall[0], by_duty[1.0], lows[1])
+    return freq, figures
+
+
+def pair_phase_difference(waves, grid):
+    """Phase of ring p less that of ring n in cycles on grid, each from its tap crossings at half its ring node."""
+    phases = []
+    for side in "pn":
+        taps = [waves[f"out{side}"]] + [waves[f"xcco.{side}{k}"] for k in range(2, 6)]
+        level = mean_over(waves.time, waves[f"ring{side}"], grid[0], grid[-1]) / 2
+        phases.append(ring_phase_at(waves.time, taps, level, grid))
+    return phases[0] - phases[1]
+
+
+def dac_lag(waves, vddd, steps=CCO_STEPS):
+    """Lag from the sel edge of unit a0 to the change of the pair's phase difference, from lines fitted before and
+    after the edge."""
+    begin, end = flip_segment(steps)
+    edges = find_edges(waves.time, waves["sel"], vddd / 2, 0.1 * vddd / 2)
+    rises = edges.rising[(edges.rising > begin - 1e-9) & (edges.rising < begin + 1e-9)]
+    if rises.size != 1:
+        raise MeasureError(f"sel rose {rises.size} times at the flip, once expected")
+    edge = rises[0]
+    before = np.linspace(edge - FLIP_BEFORE, edge, 300)
+    after = np.linspace(edge + FLIP_AFTER[0], min(edge + FLIP_AFTER[1], end), 300)
+    slope_before, offset_before = np.polyfit(before - edge, pair_phase_difference(waves, before), 1)
+    slope_after, offset_after = np.polyfit(after - edge, pair_phase_difference(waves, after), 1)
+    if abs(slope_after - slope_before) * (FLIP_AFTER[1] - FLIP_AFTER[0]) < 0.05:
+        raise MeasureError("the dac unit did not move the pair's phase")
+    if slope_after >= slope_before:
+        raise MeasureError("moving a unit from ring node p to n did not slow p against n")
+    return float((offset_before - offset_after) / (slope_after - slope_before)), float(slope_after - slope_before)
+
+
+def restore_and_pfd(waves, vddd, steps=CCO_STEPS, span=DELAY_SPAN):
+    """Restorer and pfd delays of ring p over the end of the first zero step, where the two rings run together."""
+    window = (steps[0][1] - span, steps[0][1])
+    if steps[0][0] != 0 or window[0] <= 0:
+        raise MeasureError("the staircase must begin with a zero step longer than the delay window")
+    tap_level = mean_over(waves.time, waves["ringp"], *window) / 2
+    restore = follow_delays(waves.time, waves["outp"], waves["ckp"], tap_level, vddd / 2, window,
+                            senses=("falling", "rising"), lead=0.5e-9)
+    pfd = follow_delays(waves.time, waves["ckp"], waves["up"], vddd / 2, vddd / 2, window)
+    return restore, pfd
+
+
+def clock_to_da(waves, vddd, window=CLOCK_WINDOW):
+    outputs = [waves[f"d{side}{k}"] for side in "ab" for k in range(5)]
+    delay, period = clock_to_outputs(waves.time, waves["clk"], outputs, vddd / 2, window, 2e-9)
+    if abs(period * FS - 1) > CLOCK_TOLERANCE:
+        raise MeasureError(f"the clock runs at {1 / period:.5g} Hz")
+    return delay
+
+
+def pfd_duty(time, up, down, vddd, first_edge=PFD_FIRST_EDGE, periods=PFD_PERIODS, period=PULSE_PERIOD):
+    start, stop = first_edge + periods[0] * period, first_edge + periods[1] * period
+    return mean_over(time, (up - down) / vddd, start, stop)
+
+
+def pulse_width(time, values, level, start, stop):
+    """Median width of the high pulses that start in start..stop."""
+    edges = find_edges(time, values, level, 0.1 * level)
+    widths = []
+    for rise in edges.rising[(edges.rising >= start) & (edges.rising <= stop)]:
+        later = edges.falling[edges.falling > rise]
+        if later.size:
+            widths.append(later[0] - rise)
+    if len(widths) < 3:
+        raise MeasureError(f"{len(widths)} pulses in the window, at least 3 needed")
+    return float(np.median(widths))
+
+
+def pfd_range(offsets, duties, reset, period=PULSE_PERIOD):
+    """Largest offset below which the duty never falls short of the offset by more than the reset's share.
+
+    A pulse may be compressed by the reset but not lost, so a shortfall beyond reset / period marks a lost edge."""
+    order = np.argsort(offsets)
+    offsets, duties = np.asarray(offsets)[order], np.asarray(duties)[order]
+    allowance = reset / period
+    reached = None
+    for offset, duty in zip(offsets, duties):
+        if offset - duty > allowance or duty - offset > allowance:
+            break
+        reached = offset
+    if reached is None:
+        raise MeasureError(f"the pfd loses an edge at {offsets[0]:.2f} cycle already")
+    return float(reached)
+
+
+def pfd_figures(waves, vddd):
+    level = vddd / 2
+    start = PFD_FIRST_EDGE + PFD_PERIODS[0] * PULSE_PERIOD
+    stop = PFD_FIRST_EDGE + PFD_PERIODS[1] * PULSE_PERIOD
+    reset = pulse_width(waves.time, waves["up_zero"], level, start, stop)
+    duties = {name: pfd_duty(waves.time, waves[f"up_{name}"], waves[f"dn_{name}"], vddd) for name, _ in PFD_CASES}
+    if abs(duties["half"] - 0.5) > DUTY_TOLERANCE:
+        raise MeasureError(f"the pfd gives a duty of {duties['half']:.4f} at half a period of lag")
+    lags = [case for case in PFD_CASES if case[0] != "half"]
+    reach = pfd_range([offset for _, offset in lags], [duties[name] for name, _ in lags], reset)
+    return reset, reach, duties["half"]
+
+
+def input_stage(current, node_volts, held_current, rpd=RPD):
+    """Conductance into the input node (less the photodiode's resistor) and ring-node current gain of one side.
+
+    held_current is the current of the source that holds the ring node: more photocurrent pulls it down."""
+    current, node_volts, held_current = (np.asarray(values, dtype=float) for values in (current, node_volts, held_current))
+    if not (current.size == node_volts.size == held_current.size) or current.size < 3:
+        raise MeasureError("the input sweep needs three or more points of equal tables")
+    check_rising("photodiode current", current, current)
+    gm = -1 / np.gradient(node_volts, current) - 1 / rpd
+    gain = -np.gradient(held_current, current)
+    if np.any(gm <= 0):
+        raise MeasureError("the input node rises with photocurrent")
+    if np.any((gain < 0.5) | (gain > 1.05)):
+        raise MeasureError(f"input gain {' '.join(f'{g:.4g}' for g in gain)} lies outside 0.5 to 1.05")
+    return gm, gain
+
+
+def read_print(path):
+    """Values of an ngspice print of single values, as {name: value}."""
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        name, equals, text = line.rpartition(" = ")
+        if not equals:
+            continue
+        try:
+            values[name.strip().lower()] = float(text)
+        except ValueError:
+            raise MeasureError(f"{path}: '{text}' is not a number") from None
+    if not values:
+        raise MeasureError(f"{path}: no values")
+    return values
+
+
+def dac_units(values):
+    """Unit currents of sides a and b, checked against the sources that hold the two outputs."""
+    units = {}
+    for side in "ab":
+        units[side] = np.array([abs(values[f"@n.xdac.x{side}{k}.xm1.nsg13_lv_pmos[ids]"]) for k in range(UNITS)])
+    for side, source in (("a", "i(vdacp)"), ("b", "i(vdacn)")):
+        held = abs(values[source])
+        if abs(units[side].sum() / held - 1) > DAC_TOLERANCE:
+            raise MeasureError(f"side {side} units sum to {units[side].sum():.5g} A, its output carries {held:.5g} A")
+    return units["a"], units["b"]
+
+
+def read_table(path):
+    """A wrdata file of any scale (frequency, sweep): {name: column}."""
+    lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: no data")
+    names = [name.lower() for name in lines[0]]
+    if any(len(row) != len(names) for row in lines[1:]):
+        raise MeasureError(f"{path}: ragged rows")
+    try:
+        table = np.array(lines[1:], dtype=float)
+    except ValueError:
+        raise MeasureError(f"{path}: a value is not a number") from None
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: a value is not finite")
+    return {name: table[:, k] for k, name in enumerate(names)}
+
+
+def noise_points(folder, freqs=NOISE_FREQS):
+    """Columns of the one-point noise runs, one file and one row per frequency."""
+    rows = [read_noise(Path(folder) / f"noise_{value:.6g}.txt") for value in freqs]
+    names = set(rows[0])
+    if any(set(row) != names for row in rows):
+        raise MeasureError("the noise points do not list the same sources")
+    columns = {name: np.array([row[name] for row in rows]) for name in names}
+    if "frequency" in columns and not np.allclose(columns["frequency"], freqs, rtol=1e-4):
+        raise MeasureError("the noise points ran at other frequencies than asked")
+    columns["frequency"] = np.asarray(freqs, dtype=float)
+    return columns
+
+
+def noise_spectra(columns, labels, kelvin, rpd):
+    """Input-referred density of the tails and dac, of the input sinks, and the photodiode resistor's check."""
+    freq = columns.get("frequency")
+    if freq is None:
+        raise MeasureError("the noise table has no frequency column")
+    gain = columns["onoise_spectrum"] / columns["inoise_spectrum"]
+
+    def referred(pattern):
+        chosen = [values for name, values in columns.items()
+                  if (match := DEVICE.fullmatch(name)) and pattern.match(labels.get(match[1], match[1]))]
+        if not chosen:
+            raise MeasureError(f"no device matching {pattern.pattern} in the noise table")
+        return np.sqrt(np.sum(np.square(chosen), axis=0)) / gain
+
+    if "onoise_rpdp" not in columns:
+        raise MeasureError("no onoise_rpdp in the noise table (noisedetail must be set)")
+    resistor = columns["onoise_rpdp"] / gain
+    expected = thermal_current(rpd, kelvin)
+    worst = float(np.max(np.abs(resistor / expected - 1)))
+    if worst > NOISE_TOLERANCE:
+        raise MeasureError(f"rpdp refers to {resistor.min():.4g}..{resistor.max():.4g} A/rtHz against {expected:.4g} "
+                           "from 4kT/R, so the referral to Iin is wrong")
+    return freq, referred(ROW_DEVICES), referred(SINK_DEVICES), float(np.median(resistor)), expected
+
+
+# runs
+
+def deck_text(name, header, netlist, replacements):
+    body = (DECKS / f"{name}.sp").read_text()
+    title, _, rest = body.partition("\n")
+    for key, value in {"$ROOT": str(ROOT), **replacements}.items():
+        rest = rest.replace(key, value)
+    return f"{title}\n.include {header}\n.include {netlist}\n{rest}"
+
+
+def start_deck(folder, name, replacements=None):
+    text = deck_text(name, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], replacements or {})
+    (folder / f"{name}_run.sp").write_text(text)
+    return subprocess.Popen(["ngspice", "-b", "-o", f"{name}.log", f"{name}_run.sp"], cwd=folder,
+                            stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
+
+
+def finish_deck(folder, name, process):
+    _, error = process.communicate()
+    log = folder / f"{name}.log"
+    text = log.read_text(errors="replace") if log.exists() else ""
+    trouble = [line for line in text.splitlines()
+               if "error" in line.lower() or "too small" in line.lower() or "aborted" in line.lower()]
+    if process.returncode or trouble:
+        raise MeasureError(f"ngspice failed on the {name} deck: {(trouble or [error.strip()[:200]])[0]}")
+
+
+def run_decks(folder, batch):
+    """Runs (name, replacements) decks side by side and waits for all of them."""
+    started = [(name, start_deck(folder, name, replacements)) for name, replacements in batch]
+    failures = []
+    for name, process in started:
+        try:
+            finish_deck(folder, name, process)
+        except MeasureError as error:
+            failures.append(str(error))
+    if failures:
+        raise MeasureError("; ".join(failures))
+
+
+def simulate(folder):
+    folder = Path(folder)
+    begin, end = flip_segment(CCO_STEPS)
+    cco = {"$STAIR_P": staircase(CCO_STEPS), "$STAIR_N": staircase(CCO_STEPS, sign=-1.0),
+           "$STOP": f"{sum(step[1] for step in CCO_STEPS):.6g}", "$MAXSTEP": "100p", "$SELECT": select_pwl(begin, end)}
+    sro = {"$DRIVE": drive_pwl(SRO_SEGMENTS), "$STOP": f"{sum(segment[1] for segment in SRO_SEGMENTS) + SRO_TAIL:.6g}"}
+    process = start_deck(folder, "cco", cco)
+    try:
+        noise = {"$NOISE_FREQS": " ".join(f"{value:.6g}" for value in NOISE_FREQS)}
+        for name, replacements in (("sro", sro), ("clock", {}), ("pfd", {}), ("noise", noise)):
+            run_decks(folder, [(name, replacements)])
+    finally:
+        finish_deck(folder, "cco", process)
+
+    # the dc deck holds the ring nodes where they ran at zero input and mid code
+    waves = read_wrdata(folder / "cco_steps.dat")
+    _, start, stop = step_windows(CCO_STEPS)[0]
+    held = {"$VRINGP": f"{mean_over(waves.time, waves['ringp'], start, stop):.6g}",
+            "$VRINGN": f"{mean_over(waves.time, waves['ringn'], start, stop):.6g}"}
+    run_decks(folder, [("dc", held)])
+
+
+def measure(folder, corner, vdd, vddd, celsius, netlist):
+    folder = Path(folder)
+    figures = {}
+    kelvin = celsius + 273.15
+
+    cco = read_wrdata(folder / "cco_steps.dat")
+    tables, cco_figures = cco_tables(cco, CCO_STEPS)
+    figures.update(cco_figures)
+    restore, pfd_delay = restore_and_pfd(cco, vddd)
+    lag, step = dac_lag(cco, vddd)
+    figures.update({"restore_s": restore, "pfd_s": pfd_delay, "dac_to_cco_s": lag, "dac_step_hz": step})
+
+    sro_freq, sro_figures_found = sro_figures(read_wrdata(folder / "sro_duty.dat"), vdd, vddd)
+    figures.update(sro_figures_found)
+    switch = (figures["sro_delay_rise_s"] + figures["sro_delay_fall_s"]) / 2
+    figures["clk_to_da_s"] = clock_to_da(read_wrdata(folder / "clock.dat"), vddd)
+    delay_cco_sro = restore + pfd_delay + switch
+    delay_clk_dac = figures["clk_to_da_s"] + lag
+    figures["loop_delay_ts"] = (delay_cco_sro + delay_clk_dac) * FS
+
+    reset, reach, half = pfd_figures(read_wrdata(folder / "pfd_cases.dat"), vddd)
+    figures["pfd_duty_at_half"] = half
+
+    dac_a, dac_b = dac_units(read_print(folder / "dac_op.txt"))
+    gm, gain = [], []
+    for side in "pn":
+        sweep = read_table(folder / f"input_{side}.dat")
+        scale = next(iter(sweep.values()))
+        if scale.size != INPUT_CURRENT.size or not np.allclose(scale, INPUT_CURRENT, atol=1e-9):
+            raise MeasureError(f"the input sweep of side {side} is not 0 to 24 uA in steps of 2 uA")
+        side_gm, side_gain = input_stage(scale, sweep[f"v(in{side})"], sweep[f"i(vhold{side})"])
+        gm.append(side_gm)
+        gain.append(side_gain)
+    figures["input_gain_p_over_n_worst"] = float(np.max(np.abs(gain[0] / gain[1] - 1)))
+
+    operating = read_print(folder / "noise_op.txt")
+    spectrum = noise_points(folder)
+    freq, rows, sinks, resistor, expected = noise_spectra(spectrum, cco_labels(netlist), kelvin, operating["rpdp_ohm"])
+    figures["pd_resistor_a_per_rthz"] = resistor
+    figures["pd_expected_a_per_rthz"] = expected
+
+    ring_current = operating["tail"] + operating["dac"] - (ICM + operating["sink"])
+    swing = (figures["ring_p_volts"] + figures["ring_n_volts"]) / 2
+    f0 = (figures["cco_p_zero_again_hz"] + figures["cco_n_zero_again_hz"]) / 2
+    kcco = (slope_at_zero(*tables["p"]) + slope_at_zero(*tables["n"])) / 2
+    ring = math.sqrt(2) * ring_limit(ring_current, swing, f0, kcco, kelvin)
+    figures.update({"ring_current_a": ring_current, "kcco_hz_per_a": kcco, "ring_pair_a_per_rthz": ring})
+
+    params = {
+        "corner": corner, "fs": FS, "icm": ICM, "cpd": CPD,
+        "input_current": INPUT_CURRENT, "input_gm": np.mean(gm, axis=0), "input_gain": np.mean(gain, axis=0),
+        "cco_p_current": tables["p"][0], "cco_p_freq": tables["p"][1],
+        "cco_n_current": tables["n"][0], "cco_n_freq": tables["n"][1],
+        "sro_a_duty": np.array(SRO_DUTIES), "sro_a_freq": sro_freq,
+        # sro b is the same cell with the same driver and load, so one run serves both
+        "sro_b_duty": np.array(SRO_DUTIES), "sro_b_freq": sro_freq,
+        "dac_a": dac_a, "dac_b": dac_b,
+        "delay_cco_sro": delay_cco_sro, "delay_clk_dac": delay_clk_dac,
+        "pfd_reset": reset, "pfd_range": reach,
+        "noise_freq": freq, "noise_density": rows, "ring_noise_density": np.sqrt(ring ** 2 + sinks ** 2),
+    }
+    return params, figures
+
+
+def write_params(folder, out_path):
+    """Simulates the blocks at the environment's corner in folder and writes the parameter file to out_path."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    simulate(folder)
+    params, figures = measure(folder, os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
+                              float(os.environ["SIGNOFF_VDDD"]), float(os.environ["SIGNOFF_TEMP"]),
+                              os.environ["SIGNOFF_NETLIST"])
+    write_param_file(out_path, params)
+    return params, figures
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: python3 -m matcid.blocks OUT", file=sys.stderr)
+        return 2
+    began = time.process_time()
+    try:
+        folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+        _, figures = write_params(folder, argv[1])
+    except (KeyError, ValueError, OSError) as error:
+        print(f"blocks: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    children = os.times()
+    print(f"block_cpu_s = {children.children_user + children.children_system + time.process_time() - began:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

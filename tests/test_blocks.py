@@ -1,0 +1,444 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from matcid import MeasureError, blocks
+from matcid.noise_post import thermal_current
+from matcid.waves import Waves
+
+CASES = Path(__file__).parent / "cases" / "blocks"
+
+
+def ring_taps(time, phase, swing):
+    """Five taps of a ring whose phase in cycles is given; tap k is 0.4 k cycle later than tap 0."""
+    return [swing * (np.sin(2 * np.pi * (phase - 0.4 * k)) > 0.2) for k in range(5)]
+
+
+def smooth_taps(time, phase, swing):
+    # finite slopes, so that crossings interpolate
+    return [swing * (0.5 + 0.5 * np.tanh(8 * np.sin(2 * np.pi * (phase - 0.4 * k)))) for k in range(5)]
+
+
+# ring frequency
+
+def test_ring_frequency_known():
+    time = np.arange(0, 200e-9, 5e-12)
+    taps = smooth_taps(time, 193e6 * time, 0.55)
+    assert blocks.ring_frequency(time, taps, 0.275, 20e-9, 180e-9) == pytest.approx(193e6, rel=1e-4)
+
+
+def test_ring_frequency_unequal_edges():
+    # a tap that is high 20% of the period still gives whole periods
+    time = np.arange(0, 100e-9, 5e-12)
+    taps = ring_taps(time, 150e6 * time, 0.5)
+    assert blocks.ring_frequency(time, taps, 0.25, 10e-9, 90e-9) == pytest.approx(150e6, rel=1e-3)
+
+
+def test_ring_frequency_too_few_crossings():
+    time = np.arange(0, 100e-9, 5e-12)
+    taps = smooth_taps(time, 10e6 * time, 0.5)
+    with pytest.raises(MeasureError):
+        blocks.ring_frequency(time, taps, 0.25, 10e-9, 60e-9)
+
+
+# staircase
+
+def test_staircase_and_windows():
+    steps = ((0.0, 40e-9, 10e-9), (-20e-6, 30e-9, 10e-9), (10e-6, 30e-9, 10e-9))
+    text = blocks.staircase(steps, edge=1e-9)
+    numbers = [float(word) for word in text.split()]
+    moments, levels = numbers[0::2], numbers[1::2]
+    assert moments == pytest.approx([0, 40e-9, 41e-9, 70e-9, 71e-9, 100e-9])
+    assert levels == pytest.approx([0, 0, -20e-6, -20e-6, 10e-6, 10e-6])
+    opposite = [float(word) for word in blocks.staircase(steps, edge=1e-9, sign=-1.0).split()][1::2]
+    assert opposite == pytest.approx([0, 0, 20e-6, 20e-6, -10e-6, -10e-6])
+    windows = blocks.step_windows(steps)
+    assert windows == [(0.0, pytest.approx(30e-9), pytest.approx(40e-9)),
+                       (-20e-6, pytest.approx(60e-9), pytest.approx(70e-9)),
+                       (10e-6, pytest.approx(90e-9), pytest.approx(100e-9))]
+
+
+def test_window_longer_than_step_fails():
+    with pytest.raises(MeasureError):
+        blocks.step_windows(((0.0, 10e-9, 12e-9),))
+
+
+# cco tables
+
+STEPS = ((0.0, 40e-9, 20e-9), (-40e-6, 60e-9, 40e-9), (0.0, 40e-9, 20e-9), (40e-6, 40e-9, 20e-9))
+
+
+def cco_waves(slope_p=2.5e12, slope_n=2.5e12, repeat_shift=0.0, source_error=0.0):
+    """Rings whose frequency is 200 MHz plus slope times their current, phase continuous."""
+    time = np.arange(0, 180e-9, 5e-12)
+    step = np.zeros_like(time)
+    boundaries = np.cumsum([length for _, length, _ in STEPS])
+    for index, (level, _, _) in enumerate(STEPS):
+        begin = boundaries[index - 1] if index else 0.0
+        step[(time >= begin) & (time < boundaries[index] + 1e-15)] = level
+    second_zero = (time >= boundaries[1]) & (time < boundaries[2])
+    freq_p = 200e6 + slope_p * step + repeat_shift * second_zero
+    freq_n = 200e6 - slope_n * step + repeat_shift * second_zero
+    columns = {"time": time, "@iextp[current]": step + source_error, "@iextn[current]": -step,
+               "ringp": 0.55 + 1e3 * step, "ringn": 0.55 - 1e3 * step}
+    for side, freq in (("p", freq_p), ("n", freq_n)):
+        phase = np.concatenate([[0], np.cumsum((freq[1:] + freq[:-1]) / 2 * np.diff(time))])
+        taps = smooth_taps(time, phase, 0.5)
+        columns[f"out{side}"] = taps[0]
+        for k in range(2, 6):
+            columns[f"xcco.{side}{k}"] = taps[k - 1]
+    return Waves("synthetic", list(columns), list(columns.values()))
+
+
+def test_cco_tables_known():
+    tables, figures = blocks.cco_tables(cco_waves(slope_p=2.5e12, slope_n=2.0e12), STEPS)
+    current_p, freq_p = tables["p"]
+    current_n, freq_n = tables["n"]
+    assert current_p == pytest.approx([-40e-6, 0, 40e-6])
+    assert current_n == pytest.approx([-40e-6, 0, 40e-6])
+    assert freq_p == pytest.approx([100e6, 200e6, 300e6], rel=2e-3)
+    assert freq_n == pytest.approx([120e6, 200e6, 280e6], rel=2e-3)
+    assert blocks.slope_at_zero(current_p, freq_p) == pytest.approx(2.5e12, rel=5e-3)
+    assert figures["ring_p_volts"] == pytest.approx(0.55, abs=1e-3)
+
+
+def test_cco_falling_table_fails():
+    with pytest.raises(MeasureError, match="does not rise"):
+        blocks.cco_tables(cco_waves(slope_p=-1e12), STEPS)
+
+
+def test_cco_zero_repeat_disagrees():
+    with pytest.raises(MeasureError, match="zero step"):
+        blocks.cco_tables(cco_waves(repeat_shift=5e6), STEPS)
+
+
+def test_cco_source_off_program():
+    with pytest.raises(MeasureError, match="programmed"):
+        blocks.cco_tables(cco_waves(source_error=2e-6), STEPS)
+
+
+# sro
+
+def sro_phase(time, f_low, f_high, duty, period=5e-9):
+    high = np.mod(time, period) < duty * period
+    rate = np.where(high, f_high, f_low)
+    return np.concatenate([[0], np.cumsum(rate[1:] * np.diff(time))])
+
+
+def test_sro_mean_frequency_known():
+    time = np.arange(0, 300e-9, 2e-12)
+    for duty in (0.0, 0.3, 0.7):
+        taps = smooth_taps(time, sro_phase(time, 20e6, 60e6, duty), 1.2)
+        mean = blocks.sro_mean_frequency(time, taps, 0.6, 50e-9, 290e-9)
+        assert mean == pytest.approx(20e6 + duty * 40e6, rel=2e-3)
+
+
+def test_pulse_duty_known():
+    time = np.arange(0, 100e-9, 1e-12)
+    values = np.where(np.mod(time, 5e-9) < 1.5e-9, 0.0, 1.2)
+    assert blocks.pulse_duty(time, values, 0.6, 10e-9, 90e-9) == pytest.approx(0.3, abs=2e-3)
+
+
+def test_check_rising():
+    blocks.check_rising("sro", np.array([0, 0.5, 1]), np.array([1, 2, 3]))
+    with pytest.raises(MeasureError):
+        blocks.check_rising("sro", np.array([0, 0.5, 1]), np.array([1, 3, 2]))
+    with pytest.raises(MeasureError):
+        blocks.check_rising("sro", np.array([0, 1, 0.5]), np.array([1, 2, 3]))
+
+
+# pfd
+
+def test_pulse_width_known():
+    time = np.arange(0, 80e-9, 1e-12)
+    values = np.where(np.mod(time, 5e-9) < 0.166e-9, 1.2, 0.0)
+    assert blocks.pulse_width(time, values, 0.6, 10e-9, 70e-9) == pytest.approx(166e-12, abs=3e-12)
+
+
+def test_pfd_duty_sign():
+    time = np.arange(0, 80e-9, 1e-12)
+    up = np.where(np.mod(time - 1e-9, 5e-9) < 1.5e-9, 1.2, 0.0)
+    down = np.zeros_like(time)
+    assert blocks.pfd_duty(time, up, down, 1.2) == pytest.approx(0.3, abs=2e-3)
+    assert blocks.pfd_duty(time, down, up, 1.2) == pytest.approx(-0.3, abs=2e-3)
+
+
+def test_pfd_range():
+    offsets = [0.90, 0.94, 0.96, 0.98]
+    assert blocks.pfd_range(offsets, [0.899, 0.935, 0.95, 0.90], 160e-12) == pytest.approx(0.96)
+    # the same cases in the other order
+    assert blocks.pfd_range(offsets[::-1], [0.90, 0.95, 0.935, 0.899], 160e-12) == pytest.approx(0.96)
+    # a lost edge below a good offset ends the range there
+    assert blocks.pfd_range(offsets, [0.899, 0.02, 0.95, 0.97], 160e-12) == pytest.approx(0.90)
+    with pytest.raises(MeasureError):
+        blocks.pfd_range(offsets, [0.5, 0.5, 0.5, 0.5], 160e-12)
+
+
+# input stage
+
+def test_input_stage_known():
+    current = np.arange(0, 24.001e-6, 2e-6)
+    gm = 2e-4 + 10 * current
+    # v(inp) falls as the integral of 1/(gm + 1/R)
+    conductance = gm + 1 / blocks.RPD
+    node = 0.3 - np.concatenate([[0], np.cumsum(np.diff(current) * 2 / (conductance[1:] + conductance[:-1]))])
+    held = 40e-6 - 0.97 * current
+    measured_gm, gain = blocks.input_stage(current, node, held)
+    assert measured_gm[1:-1] == pytest.approx(gm[1:-1], rel=0.02)
+    assert gain == pytest.approx(0.97, rel=1e-6)
+
+
+def test_input_stage_wrong_sign_fails():
+    current = np.arange(0, 24.001e-6, 2e-6)
+    node = 0.3 + current * 1e3
+    with pytest.raises(MeasureError):
+        blocks.input_stage(current, node, 40e-6 - current)
+    with pytest.raises(MeasureError):
+        blocks.input_stage(current, 0.3 - current * 1e3, 40e-6 + current)
+    with pytest.raises(MeasureError):
+        blocks.input_stage(current[:2], node[:2], current[:2])
+
+
+# dac
+
+def dac_values(scale_a=1.0):
+    values = {f"@n.xdac.x{side}{k}.xm1.nsg13_lv_pmos[ids]": -(8e-6 + k * 1e-8) for side in "ab" for k in range(5)}
+    values["i(vdacp)"] = -5 * 8.02e-6 * scale_a
+    values["i(vdacn)"] = -5 * 8.02e-6
+    return values
+
+
+def test_dac_units():
+    side_a, side_b = blocks.dac_units(dac_values())
+    assert side_a == pytest.approx([8e-6, 8.01e-6, 8.02e-6, 8.03e-6, 8.04e-6])
+    assert side_b == pytest.approx(side_a)
+    with pytest.raises(MeasureError):
+        blocks.dac_units(dac_values(scale_a=2.0))
+    with pytest.raises(KeyError):
+        blocks.dac_units({"i(vdacp)": 1.0})
+
+
+def test_read_print(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text("tail = 4.5e-05\ndac = 4e-05\n")
+    assert blocks.read_print(path) == {"tail": 4.5e-05, "dac": 4e-05}
+    path.write_text("tail = lots\n")
+    with pytest.raises(MeasureError):
+        blocks.read_print(path)
+
+
+# noise
+
+def noise_columns(referral=1.0):
+    freq = np.logspace(4, 8, 21)
+    gain = 1e4 / (1 + freq / 1e8)
+    kelvin = 300.15
+    resistor = thermal_current(100e6, kelvin) * gain * referral
+    tail = 3e-12 * np.sqrt(1 + 1e5 / freq) * gain
+    return {
+        "frequency": freq,
+        "onoise_spectrum": 10 * tail,
+        "inoise_spectrum": 10 * tail / gain,
+        "onoise_rpdp": resistor,
+        "onoise_n.xcco.xmtp.nsg13_lv_pmos": tail,
+        "onoise_n.xdac.xa0.xm1.nsg13_lv_pmos": tail,
+        "onoise_n.xcco.xmsp.nsg13_lv_nmos": 2 * tail,
+        "onoise_n.xcco.xmrp1.nsg13_lv_nmos": 5 * tail,
+    }, freq, kelvin
+
+
+def test_noise_spectra_known():
+    columns, freq, kelvin = noise_columns()
+    got_freq, rows, sinks, resistor, expected = blocks.noise_spectra(columns, {}, kelvin, 100e6)
+    assert got_freq == pytest.approx(freq)
+    assert rows == pytest.approx(np.sqrt(2) * 3e-12 * np.sqrt(1 + 1e5 / freq), rel=1e-9)
+    assert sinks == pytest.approx(6e-12 * np.sqrt(1 + 1e5 / freq), rel=1e-9)
+    assert resistor == pytest.approx(expected, rel=1e-9)
+
+
+def test_noise_referral_off_by_two_fails():
+    columns, _, kelvin = noise_columns(referral=0.5)
+    with pytest.raises(MeasureError, match="referral"):
+        blocks.noise_spectra(columns, {}, kelvin, 100e6)
+
+
+def test_read_table(tmp_path):
+    path = tmp_path / "table.dat"
+    path.write_text("frequency onoise_spectrum\n1e4 2e-6\n1e5 1e-6\n")
+    table = blocks.read_table(path)
+    assert table["onoise_spectrum"] == pytest.approx([2e-6, 1e-6])
+    path.write_text("frequency onoise_spectrum\n1e4 2e-6\n1e5\n")
+    with pytest.raises(MeasureError):
+        blocks.read_table(path)
+    path.write_text("frequency onoise_spectrum\n1e4 nan\n1e5 1e-6\n")
+    with pytest.raises(MeasureError):
+        blocks.read_table(path)
+
+
+# parameter file
+
+def test_parameter_file_round_trip(tmp_path):
+    params = blocks.read_param_file(CASES / "good.params")
+    path = tmp_path / "again.params"
+    blocks.write_param_file(path, params)
+    again = blocks.read_param_file(path)
+    assert again["corner"] == params["corner"]
+    for key in blocks.KEYS[1:]:
+        assert np.atleast_1d(again[key]) == pytest.approx(np.atleast_1d(params[key]), rel=1e-5)
+    assert again["cco_p_current"][0] == pytest.approx(-50e-6)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("unknown_key.params", "unknown key"),
+    ("missing_key.params", "missing"),
+    ("text_value.params", "not a number"),
+    ("unequal_tables.params", "differ in length"),
+    ("no_equals.params", "expected"),
+])
+def test_parameter_file_refused(name, message):
+    with pytest.raises(MeasureError, match=message):
+        blocks.read_param_file(CASES / name)
+
+
+def test_writer_refuses_missing_key(tmp_path):
+    params = blocks.read_param_file(CASES / "good.params")
+    del params["pfd_range"]
+    with pytest.raises(MeasureError):
+        blocks.write_param_file(tmp_path / "out.params", params)
+    assert not (tmp_path / "out.params").exists()
+
+
+# stimuli of the sro and the dac unit
+
+def test_drive_pwl_duty():
+    segments = ((0.0, 10e-9, 5e-9), (0.25, 10e-9, 10e-9), (1.0, 10e-9, 5e-9))
+    numbers = blocks.drive_pwl(segments, edge=50e-12).replace("{vddd}", "1").split()
+    moments, levels = np.array(numbers[0::2], dtype=float), np.array(numbers[1::2], dtype=float)
+    assert np.all(np.diff(moments) > 0)
+    time = np.arange(0, 30e-9, 1e-12)
+    drive = np.interp(time, moments, levels)
+    assert np.all(drive[time < 9.9e-9] == 1)
+    assert blocks.pulse_duty(time, drive, 0.5, 10e-9, 19.9e-9) == pytest.approx(0.25, abs=1e-3)
+    assert np.all(drive[time > 20.1e-9] == 0)
+    with pytest.raises(MeasureError):
+        blocks.drive_pwl(((0.5, 12e-9, 5e-9),))
+
+
+def test_select_pwl():
+    numbers = blocks.select_pwl(40e-9, 80e-9).replace("{vddd}", "1").split()
+    assert [float(word) for word in numbers[1::2]] == [0, 0, 1, 1, 0]
+    assert float(numbers[4]) == pytest.approx(40.04e-9)
+
+
+def stepped_phase(time, instant, rate_before, rate_after):
+    return np.where(time < instant, rate_before * time, rate_before * instant + rate_after * (time - instant))
+
+
+@pytest.mark.parametrize("before, after", [(20e6, 60e6), (60e6, 20e6)])
+def test_rate_step_delay_known(before, after):
+    time = np.arange(0, 200e-9, 2e-12)
+    taps = smooth_taps(time, stepped_phase(time, 100.3e-9, before, after), 1.2)
+    delay = blocks.rate_step_delay(time, taps, 0.6, 100e-9, before, after)
+    assert delay == pytest.approx(300e-12, abs=10e-12)
+
+
+def test_rate_step_delay_equal_rates_fails():
+    time = np.arange(0, 100e-9, 2e-12)
+    with pytest.raises(MeasureError):
+        blocks.rate_step_delay(time, smooth_taps(time, 20e6 * time, 1.2), 0.6, 50e-9, 20e6, 20e6)
+
+
+def pair_waves(lag, slow_p=True):
+    """Ring pair at 200 MHz; at 50 ns plus lag ring p slows and ring n speeds up by 10 MHz each."""
+    time = np.arange(0, 100e-9, 5e-12)
+    change = 10e6 if slow_p else -10e6
+    phase_p = stepped_phase(time, 50e-9 + lag, 200e6, 200e6 - change)
+    phase_n = stepped_phase(time, 50e-9 + lag, 200e6, 200e6 + change) + 0.3
+    columns = {"time": time, "ringp": np.full_like(time, 0.55), "ringn": np.full_like(time, 0.55),
+               "sel": np.where(time > 50e-9, 1.2, 0.0)}
+    for side, phase in (("p", phase_p), ("n", phase_n)):
+        taps = smooth_taps(time, phase, 0.55)
+        columns[f"out{side}"] = taps[0]
+        for k in range(2, 6):
+            columns[f"xcco.{side}{k}"] = taps[k - 1]
+    return Waves("synthetic", list(columns), list(columns.values()))
+
+
+def test_dac_lag_known():
+    steps = ((0.0, 50e-9, 10e-9), (0.0, 40e-9, 0.0), (0.0, 10e-9, 5e-9))
+    lag, step = blocks.dac_lag(pair_waves(0.8e-9), 1.2, steps)
+    assert lag == pytest.approx(0.8e-9, abs=20e-12)
+    assert step == pytest.approx(-20e6, rel=0.01)
+
+
+def test_dac_lag_wrong_sign_fails():
+    steps = ((0.0, 50e-9, 10e-9), (0.0, 40e-9, 0.0), (0.0, 10e-9, 5e-9))
+    with pytest.raises(MeasureError, match="did not slow"):
+        blocks.dac_lag(pair_waves(0.8e-9, slow_p=False), 1.2, steps)
+
+
+def write_noise_points(folder, freqs, shifted=False):
+    for value in freqs:
+        text = f"frequency = {value * (1.1 if shifted else 1):.6e}\nonoise_spectrum = 2e-08\ninoise_spectrum = 1e-11\n"
+        (folder / f"noise_{value:.6g}.txt").write_text(text)
+
+
+def test_noise_points(tmp_path):
+    freqs = np.array([1e4, 1e5, 1e6])
+    write_noise_points(tmp_path, freqs)
+    columns = blocks.noise_points(tmp_path, freqs)
+    assert columns["frequency"] == pytest.approx(freqs)
+    assert columns["onoise_spectrum"] == pytest.approx([2e-8] * 3)
+
+
+def test_noise_points_wrong_frequency_or_missing(tmp_path):
+    freqs = np.array([1e4, 1e5])
+    write_noise_points(tmp_path, freqs, shifted=True)
+    with pytest.raises(MeasureError):
+        blocks.noise_points(tmp_path, freqs)
+    with pytest.raises(OSError):
+        blocks.noise_points(tmp_path, np.array([3e4]))
+
+
+@pytest.mark.parametrize("key, factor", [("dac_a", 2.5), ("pfd_reset", 10.0), ("input_gain", -1.0), ("delay_clk_dac", -1.0)])
+def test_writer_refuses_out_of_range(tmp_path, key, factor):
+    params = blocks.read_param_file(CASES / "good.params")
+    params[key] = params[key] * factor
+    with pytest.raises(MeasureError, match="outside"):
+        blocks.write_param_file(tmp_path / "out.params", params)
+
+
+def sro_waves(segments, f_low=20e6, f_high=60e6, delay=0.4e-9, period=5e-9):
+    time = np.arange(0, sum(length for _, length, _ in segments) + 10e-9, 5e-12)
+    sw = np.zeros_like(time)
+    start = 0.0
+    for duty, length, _ in segments:
+        inside = (time >= start) & (time < start + length)
+        sw[inside] = np.mod(time[inside] - start, period) < duty * period - 1e-15
+        start += length
+    # the ring follows sw after the delay
+    lagged = np.interp(time - delay, time, sw, left=0)
+    rate = f_low + (f_high - f_low) * (lagged > 0.5)
+    phase = np.concatenate([[0], np.cumsum(rate[1:] * np.diff(time))])
+    columns = {"time": time, "sw": 1.2 * sw}
+    for k, values in enumerate(smooth_taps(time, phase, 1.2)):
+        columns[f"ph{k}"] = values
+    return Waves("synthetic", list(columns), list(columns.values()))
+
+
+SRO_TEST_SEGMENTS = ((0.0, 120e-9, 110e-9), (1.0, 50e-9, 40e-9), (0.0, 120e-9, 110e-9), (0.25, 80e-9, 70e-9),
+                     (0.5, 60e-9, 50e-9), (0.75, 50e-9, 40e-9))
+
+
+def test_sro_figures_known():
+    freq, figures = blocks.sro_figures(sro_waves(SRO_TEST_SEGMENTS), 1.2, 1.2, SRO_TEST_SEGMENTS)
+    assert freq == pytest.approx([20e6, 30e6, 40e6, 50e6, 60e6], rel=5e-3)
+    assert figures["sro_delay_rise_s"] == pytest.approx(0.4e-9, abs=30e-12)
+    assert figures["sro_delay_fall_s"] == pytest.approx(0.4e-9, abs=30e-12)
+    assert figures["sro_sw_duty_25"] == pytest.approx(0.25, abs=2e-3)
+
+
+def test_sro_figures_slower_with_duty_fails():
+    with pytest.raises(MeasureError):
+        blocks.sro_figures(sro_waves(SRO_TEST_SEGMENTS, f_low=60e6, f_high=20e6), 1.2, 1.2, SRO_TEST_SEGMENTS)
