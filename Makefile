@@ -28,12 +28,11 @@ loop: netlist
 	signoff sim signoff/matcid.toml loop --corner typical --at step=0.9
 
 test: netlist
-	@# the unit tests and the configurations run side by side, since the long loop runs leave cores idle
+	@# the unit tests and the two configurations run side by side; the agreement bench runs five loops of its own
 	@mkdir -p build/logs; status=0; pids=""; \
 	python3 -m pytest -q tests > build/logs/pytest.log 2>&1 & pids="$$!"; \
-	for config in $(CONFIGS); do \
-	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
-	done; \
+	signoff run -j 6 signoff/matcid.toml > build/logs/matcid.log 2>&1 & pids="$$pids $$!"; \
+	signoff run -j 2 signoff/cco_pair.toml > build/logs/cco_pair.log 2>&1 & pids="$$pids $$!"; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	cat build/logs/pytest.log; \
 	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
