@@ -1,5 +1,8 @@
 """Block simulations at one corner for the real-number model, and its parameter file."""
 
+import fcntl
+import hashlib
+import json
 import math
 import os
 import subprocess
@@ -761,16 +764,47 @@ def measure(folder, corner, vdd, vddd, celsius, netlist):
     return params, figures
 
 
-def write_params(folder, out_path):
-    """Simulates the blocks at the environment's corner in folder and writes the parameter file to out_path."""
+def write_params(folder, out_path, cache=ROOT / "build" / "blocks"):
+    """Simulates the blocks at the environment's corner in folder and writes the parameter file to out_path.
+
+    The loop-gain, model and agreement benches all need the same block runs at a corner, so the results are kept
+    under a key made of every input of the runs, and a bench that finds them waits for or reuses them."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    simulate(folder)
-    params, figures = measure(folder, os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
-                              float(os.environ["SIGNOFF_VDDD"]), float(os.environ["SIGNOFF_TEMP"]),
-                              os.environ["SIGNOFF_NETLIST"])
+    store = Path(cache) / cache_key()
+    store.parent.mkdir(parents=True, exist_ok=True)
+    with open(store.with_suffix(".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if (store / "figures.json").exists():
+            params = parse_params((store / "block.params").read_text(), str(store / "block.params"))
+            figures = json.loads((store / "figures.json").read_text())
+            print(f"block parameters reused from {store}", file=sys.stderr)
+        else:
+            simulate(folder)
+            params, figures = measure(folder, os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
+                                      float(os.environ["SIGNOFF_VDDD"]), float(os.environ["SIGNOFF_TEMP"]),
+                                      os.environ["SIGNOFF_NETLIST"])
+            scratch = store.with_suffix(".new")
+            scratch.mkdir(exist_ok=True)
+            write_param_file(scratch / "block.params", params)
+            (scratch / "figures.json").write_text(json.dumps(figures))
+            os.replace(scratch, store)
     write_param_file(out_path, params)
     return params, figures
+
+
+def cache_key():
+    """Digest of the corner, its header, the cells without their comment lines, the decks and this file."""
+    digest = hashlib.sha256()
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VDDD", "SIGNOFF_TEMP"):
+        digest.update(f"{name}={os.environ[name]}\n".encode())
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    digest.update("\n".join(line for line in netlist.splitlines() if not line.startswith("*")).encode())
+    sources = [Path(os.environ["SIGNOFF_HEADER"]), Path(__file__), *sorted(DECKS.glob("*.sp")),
+               *sorted((ROOT / "spice").glob("*.spice"))]
+    for path in sources:
+        digest.update(path.read_bytes())
+    return digest.hexdigest()[:16]
 
 
 def main(argv):

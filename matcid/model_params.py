@@ -109,8 +109,10 @@ def _check(found, source):
 
 
 def slope_at(x, y, at=0.0):
-    """Slope of a table at one abscissa, from the two points around it."""
+    """Slope of a table at one abscissa: a central difference at a table point, else the chord around it."""
     index = int(np.clip(np.searchsorted(x, at), 1, x.size - 1))
+    if x[index] == at and index + 1 < x.size:
+        return (y[index + 1] - y[index - 1]) / (x[index + 1] - x[index - 1])
     return (y[index] - y[index - 1]) / (x[index] - x[index - 1])
 
 

@@ -8,7 +8,6 @@ from pathlib import Path
 
 from matcid import MeasureError, report
 from matcid.cco_post import pair_frequencies
-from matcid.loopgain import DELTA, kcco_from_runs
 from matcid.waves import read_params, read_wrdata, require
 
 BOLTZMANN = 1.380649e-23
@@ -28,6 +27,18 @@ CCO_GROUPS = {
 PD_RESISTORS = ("rpdp", "rpdn")
 KNOWN_ANSWER_TOLERANCE = 0.05
 WINDOW = (150e-9, 350e-9)
+DELTA = 2e-6
+
+
+def kcco_from_runs(minus, plus, delta=DELTA):
+    """Kcco of one ring from the pair at input -delta and +delta: P slows and N speeds up as delta rises.
+
+    minus and plus are (fP, fN). Each ring's current moves by 2 delta between the runs."""
+    slope_p = (minus[0] - plus[0]) / (2 * delta)
+    slope_n = (plus[1] - minus[1]) / (2 * delta)
+    if slope_p <= 0 or slope_n <= 0:
+        raise MeasureError(f"a ring runs faster with less current (P {slope_p:.3g}, N {slope_n:.3g} Hz/A)")
+    return (slope_p + slope_n) / 2
 
 
 def read_noise(path):

@@ -1,7 +1,12 @@
 import pytest
 
-from matcid import MeasureError
-from matcid.loopgain import kcco_from_runs, loop_gain
+from pathlib import Path
+
+from matcid import MeasureError, model_params
+from matcid.loopgain import figures, loop_gain
+from matcid.noise_post import kcco_from_runs
+
+CASES = Path(__file__).parent / "cases" / "model"
 
 
 def test_plan_numbers_give_0_7():
@@ -19,6 +24,26 @@ def test_each_factor_counts_once():
 
 def test_swapped_sro_frequencies_give_a_negative_gain():
     assert loop_gain(2.8e12, 8e-6, 60e6, 20e6) == pytest.approx(-0.7)
+
+
+def test_figures_from_tables_of_known_slope_and_span():
+    params = model_params.load(CASES / "typical.params")
+    params["cco_p_freq"] = 194e6 + 2.8e12 * params["cco_p_current"]
+    params["cco_n_freq"] = 194e6 + 2.8e12 * params["cco_n_current"]
+    for side in "ab":
+        params[f"sro_{side}_freq"] = 20e6 + 40e6 * params[f"sro_{side}_duty"]
+    params["dac_a"][:] = 8e-6
+    params["dac_b"][:] = 8e-6
+    found = figures(params)
+    assert found["ghts2"] == pytest.approx(0.7)
+    assert found["kcco_mhz_per_ua"] == pytest.approx(2.8)
+    assert (found["fl_fs"], found["fh_fs"]) == pytest.approx((0.125, 0.375))
+    assert found["iu_ua"] == pytest.approx(8.0)
+
+
+def test_figures_agree_with_the_model_gain():
+    params = model_params.load(CASES / "typical.params")
+    assert figures(params)["ghts2"] == pytest.approx(model_params.loop_gain(params))
 
 
 def test_kcco_from_opposite_steps():

@@ -64,3 +64,12 @@ def test_flat_text_order():
     names = [line.split()[0] for line in model_params.flat_text(model_params.load(TYPICAL)).splitlines()]
     assert names[:4] == ["fs", "icm", "cpd", "input_current"]
     assert names[-1] == "pfd_range"
+
+
+def test_slope_at_a_table_point_is_central():
+    # a parabola: the chords below and above zero give 3 and 1, the central difference 2
+    x = np.array([-1.0, 0.0, 1.0])
+    y = np.array([-3.0, 0.0, 1.0])
+    assert model_params.slope_at(x, y) == pytest.approx(2.0)
+    assert model_params.slope_at(x, y, 0.5) == pytest.approx(1.0)
+    assert model_params.slope_at(x, y, -0.5) == pytest.approx(3.0)

@@ -1,0 +1,62 @@
+import pytest
+
+from matcid import blocks
+
+PARAMS = blocks.parse_params((blocks.ROOT / "tests" / "cases" / "blocks" / "good.params").read_text())
+
+
+@pytest.fixture
+def corner(tmp_path, monkeypatch):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(".temp 27\n")
+    netlist.write_text("* The cells of bench model\n.subckt bias a b\n.ends\n")
+    for name, value in (("SIGNOFF_CORNER", "typical"), ("SIGNOFF_VDD", "1.2"), ("SIGNOFF_VDDD", "1.2"),
+                        ("SIGNOFF_TEMP", "27"), ("SIGNOFF_HEADER", str(header)), ("SIGNOFF_NETLIST", str(netlist))):
+        monkeypatch.setenv(name, value)
+    runs = []
+    monkeypatch.setattr(blocks, "simulate", lambda folder: runs.append(folder))
+    monkeypatch.setattr(blocks, "measure", lambda *args: (PARAMS, {"check": 1.0}))
+    return tmp_path, netlist, runs
+
+
+def test_second_bench_reuses_the_runs(corner):
+    folder, _, runs = corner
+    first = blocks.write_params(folder / "a", folder / "a.params", cache=folder / "cache")
+    second = blocks.write_params(folder / "b", folder / "b.params", cache=folder / "cache")
+    assert len(runs) == 1
+    assert second[1] == first[1]
+    assert (folder / "b.params").read_text() == (folder / "a.params").read_text()
+
+
+def test_bench_name_in_a_comment_does_not_count(corner):
+    folder, netlist, runs = corner
+    blocks.write_params(folder / "a", folder / "a.params", cache=folder / "cache")
+    netlist.write_text(netlist.read_text().replace("bench model", "bench loopgain"))
+    blocks.write_params(folder / "b", folder / "b.params", cache=folder / "cache")
+    assert len(runs) == 1
+
+
+@pytest.mark.parametrize("change", ["netlist", "corner"])
+def test_another_circuit_or_corner_runs_again(corner, monkeypatch, change):
+    folder, netlist, runs = corner
+    blocks.write_params(folder / "a", folder / "a.params", cache=folder / "cache")
+    if change == "netlist":
+        netlist.write_text(netlist.read_text().replace(".subckt bias a b", ".subckt bias a b c"))
+    else:
+        monkeypatch.setenv("SIGNOFF_TEMP", "85")
+    blocks.write_params(folder / "b", folder / "b.params", cache=folder / "cache")
+    assert len(runs) == 2
+
+
+def test_a_failed_run_leaves_nothing_to_reuse(corner, monkeypatch):
+    folder, _, runs = corner
+
+    def broken(*args):
+        raise blocks.MeasureError("no edges")
+
+    monkeypatch.setattr(blocks, "measure", broken)
+    with pytest.raises(blocks.MeasureError):
+        blocks.write_params(folder / "a", folder / "a.params", cache=folder / "cache")
+    monkeypatch.setattr(blocks, "measure", lambda *args: (PARAMS, {"check": 1.0}))
+    blocks.write_params(folder / "b", folder / "b.params", cache=folder / "cache")
+    assert len(runs) == 2
