@@ -28,11 +28,12 @@ loop: netlist
 	signoff sim signoff/matcid.toml loop --corner typical --at step=0.9
 
 test: netlist
-	@# the unit tests and the two configurations run side by side; the agreement bench runs five loops of its own
+	@# signoff queues the modulator's runs in the order of its rows, which puts the agreement's five loop runs
+	@# last, so sixteen are let run at once and the cores share them; the tests and the drawn core run beside it
 	@mkdir -p build/logs; status=0; pids=""; \
-	python3 -m pytest -q tests > build/logs/pytest.log 2>&1 & pids="$$!"; \
-	signoff run -j 6 signoff/matcid.toml > build/logs/matcid.log 2>&1 & pids="$$pids $$!"; \
-	signoff run -j 2 signoff/cco_pair.toml > build/logs/cco_pair.log 2>&1 & pids="$$pids $$!"; \
+	signoff run -j 16 signoff/matcid.toml > build/logs/matcid.log 2>&1 & pids="$$!"; \
+	nice -n 19 python3 -m pytest -q tests > build/logs/pytest.log 2>&1 & pids="$$pids $$!"; \
+	signoff run -j 1 signoff/cco_pair.toml > build/logs/cco_pair.log 2>&1 & pids="$$pids $$!"; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	cat build/logs/pytest.log; \
 	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \

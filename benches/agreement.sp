@@ -1,7 +1,7 @@
 * agreement, whole modulator at one dc input, included by matcid.agreement after the corner header and the cells
 .include $ROOT/spice/matcid.spice
 
-.param dc=0 icm=12u ts=6.25n lead=8
+.param dc=0 icm=12u ts=6.25n lead=4
 
 vvdd vdd 0 {vdd}
 vvddd vddd 0 {vddd}

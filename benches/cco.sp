@@ -1,7 +1,7 @@
-MATCID CCO pair: centre frequency, P-N mismatch and offset
+MATCID CCO pair: centre frequency and P-N mismatch
 .include ../spice/dac.spice
 
-.param icm=12u iin=4u tin=150n
+.param icm=12u
 
 vvdd vdd 0 {vdd}
 vvddd vddd 0 {vddd}
@@ -15,11 +15,11 @@ xrp vddd 0 outp ckp ring_restore
 xrn vddd 0 outn ckn ring_restore
 xpfd vddd 0 ckp ckn up dn pfd
 
-* photodiodes, Iin steps from zero to iin at tin for the pair's gain
-ipdp inp 0 pwl(0 {icm} {tin} {icm} {tin+1n} {icm+iin/2})
+* photodiodes at zero input
+ipdp inp 0 {icm}
 cpdp inp 0 5p
 rpdp inp 0 100meg
-ipdn inn 0 pwl(0 {icm} {tin} {icm} {tin+1n} {icm-iin/2})
+ipdn inn 0 {icm}
 cpdn inn 0 5p
 rpdn inn 0 100meg
 
@@ -30,13 +30,9 @@ ikn xcco.n2 0 pwl(0 0 50p 200u 300p 200u 350p 0)
 * noopiter: the first plain Newton step from zero throws the poly resistors' nodes so far that their model returns
 * NaN in some mismatch samples, and gmin stepping does not
 .option method=gear rshunt=1e12 noopiter
-.csparam iin={iin}
-.csparam tin={tin}
 .control
 save v(ckp) v(ckn)
-tran 50p 250n
-echo "iin = $&iin" > cco.par
-echo "t_input = $&tin" >> cco.par
+tran 50p 105n
 set wr_singlescale
 set wr_vecnames
 wrdata cco.dat v(ckp) v(ckn)

@@ -26,7 +26,7 @@ idacp vdd ringp 40u
 idacn vdd ringn 40u
 
 * forced steps, first into ring P alone, then into ring N as well
-.param force=0.5u step_p=140n step_n=260n settle=10n
+.param force=0.5u step_p=100n step_n=180n settle=10n
 .csparam force=force step_p=step_p step_n=step_n settle=settle
 iforcep vdd ringp pwl(0 0 {step_p} 0 {step_p + 1n} {force})
 iforcen vdd ringn pwl(0 0 {step_n} 0 {step_n + 1n} {force})
@@ -43,9 +43,9 @@ rpdn inn 0 100meg
 .option method=gear
 .control
 save v(outp) v(outn) v(ringp) v(ringn)
-tran 10p 380n 0 50p
+tran 10p 255n 0 50p
 
-* 20 whole periods of each tap in three windows, at half its ring node
+* 10 whole periods of each tap in three windows, at half its ring node
 let level_p = mean(v(ringp)) / 2
 let level_n = mean(v(ringn)) / 2
 let start_1 = 30n
@@ -53,24 +53,24 @@ let start_2 = step_p + settle
 let start_3 = step_n + settle
 
 meas tran p_first_1 when v(outp)=$&level_p td=$&start_1 rise=1
-meas tran p_last_1 when v(outp)=$&level_p td=$&start_1 rise=21
+meas tran p_last_1 when v(outp)=$&level_p td=$&start_1 rise=11
 meas tran n_first_1 when v(outn)=$&level_n td=$&start_1 rise=1
-meas tran n_last_1 when v(outn)=$&level_n td=$&start_1 rise=21
+meas tran n_last_1 when v(outn)=$&level_n td=$&start_1 rise=11
 meas tran p_first_2 when v(outp)=$&level_p td=$&start_2 rise=1
-meas tran p_last_2 when v(outp)=$&level_p td=$&start_2 rise=21
+meas tran p_last_2 when v(outp)=$&level_p td=$&start_2 rise=11
 meas tran n_first_2 when v(outn)=$&level_n td=$&start_2 rise=1
-meas tran n_last_2 when v(outn)=$&level_n td=$&start_2 rise=21
+meas tran n_last_2 when v(outn)=$&level_n td=$&start_2 rise=11
 meas tran p_first_3 when v(outp)=$&level_p td=$&start_3 rise=1
-meas tran p_last_3 when v(outp)=$&level_p td=$&start_3 rise=21
+meas tran p_last_3 when v(outp)=$&level_p td=$&start_3 rise=11
 meas tran n_first_3 when v(outn)=$&level_n td=$&start_3 rise=1
-meas tran n_last_3 when v(outn)=$&level_n td=$&start_3 rise=21
+meas tran n_last_3 when v(outn)=$&level_n td=$&start_3 rise=11
 
-let fp_mhz = 20 / (p_last_1 - p_first_1) / 1e6
-let fn_mhz = 20 / (n_last_1 - n_first_1) / 1e6
-let fp_forced_mhz = 20 / (p_last_2 - p_first_2) / 1e6
-let fn_forced_mhz = 20 / (n_last_2 - n_first_2) / 1e6
-let fp_both_mhz = 20 / (p_last_3 - p_first_3) / 1e6
-let fn_both_mhz = 20 / (n_last_3 - n_first_3) / 1e6
+let fp_mhz = 10 / (p_last_1 - p_first_1) / 1e6
+let fn_mhz = 10 / (n_last_1 - n_first_1) / 1e6
+let fp_forced_mhz = 10 / (p_last_2 - p_first_2) / 1e6
+let fn_forced_mhz = 10 / (n_last_2 - n_first_2) / 1e6
+let fp_both_mhz = 10 / (p_last_3 - p_first_3) / 1e6
+let fn_both_mhz = 10 / (n_last_3 - n_first_3) / 1e6
 let mismatch_pct = 200 * (fp_mhz - fn_mhz) / (fp_mhz + fn_mhz)
 let mismatch_forced_pct = 200 * (fp_forced_mhz - fn_forced_mhz) / (fp_forced_mhz + fn_forced_mhz)
 

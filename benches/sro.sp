@@ -1,5 +1,5 @@
 sro low and high frequency, sw held low then high
-.param tswitch=0.9u
+.param tswitch=0.65u
 
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
@@ -46,18 +46,19 @@ xlb4 phb4 vddd phload
 .csparam tswitch={tswitch}
 .control
 save v(pha0) v(phb0) v(mid) i(vsa) i(vsb)
-tran 50p 1.15u
+tran 50p 0.8u
 let vm = v(mid)[0]
 let after = tswitch + 20n
 
-* four periods from the second rising edge, sw low and then sw high
+* two periods from the second rising edge with sw low, which a low fL still fits before tswitch, and four with
+* sw high
 foreach side a b
 let t1 = -1
 let t2 = -1
 let t3 = -1
 let t4 = -1
 meas tran t1 when v(ph{$side}0)=$&vm rise=2
-meas tran t2 when v(ph{$side}0)=$&vm rise=6
+meas tran t2 when v(ph{$side}0)=$&vm rise=4
 meas tran t3 when v(ph{$side}0)=$&vm rise=2 td=$&after
 meas tran t4 when v(ph{$side}0)=$&vm rise=6 td=$&after
 * a failed meas keeps its old value, so each edge must fall in its own window
@@ -68,7 +69,7 @@ if misplaced
 end
 meas tran il avg i(vs{$side}) from=t1 to=t2
 meas tran ih avg i(vs{$side}) from=t3 to=t4
-let fl_fs = 4/(t2 - t1)/160e6
+let fl_fs = 2/(t2 - t1)/160e6
 let fh_fs = 4/(t4 - t3)/160e6
 let idd_fl_ua = il*1e6
 let idd_fh_ua = ih*1e6

@@ -16,7 +16,7 @@ from matcid.waves import read_wrdata
 
 INPUTS = (-0.9, -0.45, 0.0, 0.45, 0.9)
 TS = 6.25e-9
-LEAD = 8
+LEAD = 4
 CLOCKS = 64
 SAMPLE_DELAY = 0.6
 BAND = 0.1

@@ -6,7 +6,8 @@ photocurrent straight to bits, with no TIA, at fs = 160 MHz for a 2 MHz band. A 
 oscillators (CCOs) integrates the input as phase, a tri-state PFD turns their phase difference into UP and DN
 pulses, and two switched ring oscillators (SROs) integrate those pulses again. The SRO phases are sampled every
 clock, and an XOR of each new sample with the previous one steers one unit of a current-steering DAC back into the
-CCO pair, which shapes DAC mismatch to first order. A sinc3 decimator by 10 will follow the modulator.
+CCO pair, which shapes DAC mismatch to first order. A sinc3 decimator by 10 turns the codes into 14-bit words at
+16 MS/s. doc/datasheet.md is the reference manual.
 
 ```
  inp ─► input cascode ─► ring node P ◄─ tail P     CCO P ─┐
@@ -92,9 +93,13 @@ and `make layout-png` redraws doc/cco_pair_layout.png from it.
 | xschem 3.4 | netlists of the leaf cells, with the kit's xschemrc |
 | Magic 8.3 | builds the drawn core from layout/cco_pair.tcl with the kit's device generators; signoff also uses it, with netgen, for extraction and LVS |
 | KLayout | adds the resistor marker layer to the core's GDS, draws doc/cco_pair_layout.png, and runs the kit's DRC deck for signoff |
-| Python 3 with NumPy and pytest | the measurements in `matcid/` and their tests in `tests/` |
+| Verilator | builds the real-number model (model/matcid_model.sv) that the model, agreement and decimator benches run |
+| Icarus Verilog | the decimator's self-checking and reset testbenches |
+| Yosys and the OpenROAD flow scripts (`$FLOW_HOME`) | the decimator through the stock flow on ihp-sg13g2 (flow/run.sh) |
+| Python 3 with NumPy, pytest and matplotlib | the measurements in `matcid/` and their tests in `tests/`; matplotlib draws the datasheet plots |
 
-.ci/run installs pytest, checks that the tools above are present, and runs `make test` from a clean build.
+.ci/run installs pytest, NumPy and matplotlib, checks that the tools above are present, and runs `make test` from a
+clean build.
 
 ## Contents
 
@@ -104,7 +109,10 @@ and `make layout-png` redraws doc/cco_pair_layout.png from it.
 | spice/ | levels above the leaf cells: dac, sampler_bank, matcid |
 | layout/ | the Magic script of the drawn core, and the KLayout scripts that finish and draw its GDS |
 | benches/ | ngspice decks of the sign-off rows, of the review benches (benches/review.toml, and benches/loop_review.toml for the whole-loop records on the extracted core) and of the crossed corners (benches/crossed.toml) |
-| matcid/ | measurements on the decks' waveforms: edges, slips, codes, pulses, frequency, power, noise, loop gain |
+| matcid/ | measurements on the decks' waveforms (edges, slips, codes, pulses, frequency, power, noise, loop gain), the block benches of the model (blocks.py), the model's runner, SNDR and NTF, the agreement bench and the datasheet plots |
+| model/ | the real-number model and its block decks (model/blocks/) |
+| rtl/ | the sinc3 decimator and its Icarus testbenches |
+| flow/ | the decimator's stock-flow script, configuration and constraints |
 | tests/ | unit tests of the measurements, their input cases, and the planted faults (tests/faults/) |
 | signoff/ | the configurations of the modulator and of the drawn core, the locked limits and the list of open items (signoff/pending) |
-| doc/ | design review, design note, notes on design failures, recorded bench results, the core's layout plot |
+| doc/ | datasheet and its plots, design review, design note, notes on design failures, recorded bench results |
