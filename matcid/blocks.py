@@ -45,6 +45,7 @@ CCO_STEPS = (
     (50e-6, 115e-9, 80e-9),
 )
 FLIP_BEFORE = 15e-9
+CCO_RELTOL = ("5e-4", "2e-4")
 FLIP_AFTER = (5e-9, 35e-9)
 DELAY_SPAN = 25e-9
 STEP_EDGE = 0.2e-9
@@ -684,13 +685,21 @@ def simulate(folder):
     cco = {"$STAIR_P": staircase(CCO_STEPS), "$STAIR_N": staircase(CCO_STEPS, sign=-1.0),
            "$STOP": f"{sum(step[1] for step in CCO_STEPS):.6g}", "$MAXSTEP": "100p", "$SELECT": select_pwl(begin, end)}
     sro = {"$DRIVE": drive_pwl(SRO_SEGMENTS), "$STOP": f"{sum(segment[1] for segment in SRO_SEGMENTS) + SRO_TAIL:.6g}"}
-    process = start_deck(folder, "cco", cco)
+    process = start_deck(folder, "cco", cco | {"$RELTOL": CCO_RELTOL[0]})
     try:
         noise = {"$NOISE_FREQS": " ".join(f"{value:.6g}" for value in NOISE_FREQS)}
         for name, replacements in (("sro", sro), ("clock", {}), ("pfd", {}), ("noise", noise)):
             run_decks(folder, [(name, replacements)])
     finally:
-        finish_deck(folder, "cco", process)
+        try:
+            finish_deck(folder, "cco", process)
+        except MeasureError as error:
+            # the time step can stall at the bias lines at one corner and not the next
+            # (doc/notes/blocks-cco-timestep.md), so a stall is run once more at the tighter tolerance
+            if "too small" not in str(error).lower():
+                raise
+            print(f"blocks: {error}; the cco deck runs again at reltol {CCO_RELTOL[1]}", file=sys.stderr)
+            run_decks(folder, [("cco", cco | {"$RELTOL": CCO_RELTOL[1]})])
 
     # the dc deck holds the ring nodes where they ran at zero input and mid code
     waves = read_wrdata(folder / "cco_steps.dat")

@@ -60,3 +60,35 @@ def test_a_failed_run_leaves_nothing_to_reuse(corner, monkeypatch):
     monkeypatch.setattr(blocks, "measure", lambda *args: (PARAMS, {"check": 1.0}))
     blocks.write_params(folder / "b", folder / "b.params", cache=folder / "cache")
     assert len(runs) == 2
+
+
+def _fake_decks(monkeypatch, cco_error):
+    started, finished = [], []
+
+    def start(folder, name, replacements=None):
+        started.append((name, (replacements or {}).get("$RELTOL")))
+        return name
+
+    def finish(folder, name, process):
+        finished.append(name)
+        if name == "cco" and cco_error and finished.count("cco") == 1:
+            raise blocks.MeasureError(f"ngspice failed on the cco deck: {cco_error}")
+
+    monkeypatch.setattr(blocks, "start_deck", start)
+    monkeypatch.setattr(blocks, "finish_deck", finish)
+    monkeypatch.setattr(blocks, "read_wrdata", lambda path: (_ for _ in ()).throw(OSError("stop here")))
+    return started
+
+
+def test_a_stalled_cco_deck_runs_again_tighter(tmp_path, monkeypatch):
+    started = _fake_decks(monkeypatch, "doAnalyses: TRAN:  Timestep too small; trouble with node \"vbc\"")
+    with pytest.raises(OSError, match="stop here"):
+        blocks.simulate(tmp_path)
+    assert [entry for entry in started if entry[0] == "cco"] == [("cco", "5e-4"), ("cco", "2e-4")]
+
+
+def test_another_cco_failure_is_not_run_again(tmp_path, monkeypatch):
+    started = _fake_decks(monkeypatch, "Error: no such vector ckp")
+    with pytest.raises(blocks.MeasureError, match="no such vector"):
+        blocks.simulate(tmp_path)
+    assert [entry for entry in started if entry[0] == "cco"] == [("cco", "5e-4")]

@@ -35,9 +35,9 @@ iextp 0 ringp pwl($STAIR_P)
 iextn 0 ringn pwl($STAIR_N)
 
 .ic v(xcco.p2)=0 v(xcco.n2)=0
-* noopiter and itl4 as in the loop deck, and reltol 5e-4, against the time step that stalls at iref
+* noopiter and itl4 as in the loop deck, and a tighter reltol, against the time step that stalls at iref
 * (doc/notes/loop-timestep-iref.md). Without reltol the deck stopped there at typical and fast_hot.
-.option method=gear rshunt=1e12 noopiter itl4=40 reltol=5e-4
+.option method=gear rshunt=1e12 noopiter itl4=40 reltol=$RELTOL
 .control
 save v(outp) v(xcco.p2) v(xcco.p3) v(xcco.p4) v(xcco.p5) v(outn) v(xcco.n2) v(xcco.n3) v(xcco.n4) v(xcco.n5)
 + v(ringp) v(ringn) i(vvddc) @iextp[current] @iextn[current] v(ckp) v(up) v(sel)
