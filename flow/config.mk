@@ -10,8 +10,9 @@ export SYNTH_HDL_FRONTEND = slang
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.05
 
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.65
+# a sparse core leaves the detailed router few violations to repair, which halves its run time
+export CORE_UTILIZATION = 25
+export PLACE_DENSITY = 0.45
 
 # the cells' fanout limit of 8 binds the clock tree too
 export CTS_CLUSTER_SIZE = 8

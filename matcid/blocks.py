@@ -5,6 +5,8 @@ import hashlib
 import json
 import math
 import os
+import re
+import shutil
 import subprocess
 import sys
 import time
@@ -649,21 +651,84 @@ def deck_text(name, header, netlist, replacements):
     return f"{title}\n.include {header}\n.include {netlist}\n{rest}"
 
 
-def start_deck(folder, name, replacements=None):
+def start_deck(folder, name, replacements=None, cache=None):
+    """Starts one deck in a folder of its own, or copies its outputs from an earlier run of the same inputs."""
     text = deck_text(name, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], replacements or {})
-    (folder / f"{name}_run.sp").write_text(text)
-    return subprocess.Popen(["ngspice", "-b", "-o", f"{name}.log", f"{name}_run.sp"], cwd=folder,
-                            stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
+    key = deck_key(text)
+    stored = Path(cache or ROOT / "build" / "blocks" / "decks") / f"{name}-{key}"
+    if stored.is_dir():
+        for path in stored.iterdir():
+            shutil.copy2(path, folder / path.name)
+        return None
+    work = folder / f"run_{name}_{key}"
+    work.mkdir(parents=True, exist_ok=True)
+    (work / f"{name}_run.sp").write_text(text)
+    process = subprocess.Popen(["ngspice", "-b", "-o", f"{name}.log", f"{name}_run.sp"], cwd=work,
+                               stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
+    return process, work, stored
 
 
-def finish_deck(folder, name, process):
+def finish_deck(folder, name, started):
+    if started is None:
+        return
+    process, work, stored = started
     _, error = process.communicate()
-    log = folder / f"{name}.log"
+    log = work / f"{name}.log"
     text = log.read_text(errors="replace") if log.exists() else ""
     trouble = [line for line in text.splitlines()
                if "error" in line.lower() or "too small" in line.lower() or "aborted" in line.lower()]
     if process.returncode or trouble:
         raise MeasureError(f"ngspice failed on the {name} deck: {(trouble or [error.strip()[:200]])[0]}")
+    for path in work.iterdir():
+        shutil.copy2(path, folder / path.name)
+    scratch = stored.with_name(stored.name + f".{os.getpid()}")
+    shutil.copytree(work, scratch, dirs_exist_ok=True)
+    try:
+        os.replace(scratch, stored)
+    except OSError:
+        shutil.rmtree(scratch, ignore_errors=True)
+
+
+SUBCKT = re.compile(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", re.M | re.S | re.I)
+
+
+def deck_key(text):
+    """Digest of what a deck simulates: its own lines, the included files outside their subcircuits, and the
+    subcircuits that its instances reach, so that a change in a cell it does not use keeps its key."""
+    digest = hashlib.sha256()
+    definitions, lines = {}, []
+    for line in text.splitlines():
+        if line.lower().startswith(".include"):
+            content = Path(line.split(None, 1)[1].strip().strip('"')).read_text()
+            definitions.update({match[1].lower(): _code(match[0]) for match in SUBCKT.finditer(content)})
+            digest.update(_code(SUBCKT.sub("", content)).encode())
+        else:
+            lines.append(line)
+    body = "\n".join(lines)
+    digest.update(body.encode())
+    reached, waiting = set(), [body]
+    while waiting:
+        for name in _instances(waiting.pop()):
+            if name in definitions and name not in reached:
+                reached.add(name)
+                waiting.append(definitions[name])
+    for name in sorted(reached):
+        digest.update(definitions[name].encode())
+    return digest.hexdigest()[:16]
+
+
+def _code(text):
+    return "\n".join(line for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*"))
+
+
+def _instances(text):
+    joined = re.sub(r"\n\+", " ", text)
+    for line in joined.splitlines():
+        words = line.split()
+        if words and words[0][0] in "xX":
+            names = [word.lower() for word in words[1:] if "=" not in word]
+            if names:
+                yield names[-1]
 
 
 def run_decks(folder, batch):

@@ -92,3 +92,27 @@ def test_another_cco_failure_is_not_run_again(tmp_path, monkeypatch):
     with pytest.raises(blocks.MeasureError, match="no such vector"):
         blocks.simulate(tmp_path)
     assert [entry for entry in started if entry[0] == "cco"] == [("cco", "5e-4")]
+
+
+def _deck(tmp_path, cells, header=".temp 27\n"):
+    (tmp_path / "header.spice").write_text(header)
+    (tmp_path / "cells.spice").write_text(cells)
+    return (f"title\n.include {tmp_path / 'header.spice'}\n.include {tmp_path / 'cells.spice'}\n"
+            "xtop n1 0 top\n+ w=1u\nvdd n1 0 1.2\n")
+
+
+CELLS = ("* The cells of bench model\n.subckt top a b\nxleaf a b leaf\n.ends\n.subckt leaf a b\nr1 a b 1k\n.ends\n"
+         ".subckt other a b\nr1 a b 2k\n.ends\n")
+
+
+def test_deck_key_follows_the_cells_that_the_deck_reaches(tmp_path):
+    base = blocks.deck_key(_deck(tmp_path, CELLS))
+    assert blocks.deck_key(_deck(tmp_path, CELLS.replace("bench model", "bench loopgain"))) == base
+    assert blocks.deck_key(_deck(tmp_path, CELLS.replace("r1 a b 2k", "r1 a b 3k"))) == base
+    assert blocks.deck_key(_deck(tmp_path, CELLS.replace("r1 a b 1k", "r1 a b 3k"))) != base
+    assert blocks.deck_key(_deck(tmp_path, CELLS, header=".temp 85\n")) != base
+
+
+def test_deck_key_refuses_a_missing_include(tmp_path):
+    with pytest.raises(OSError):
+        blocks.deck_key(f"title\n.include {tmp_path / 'none.spice'}\n")
