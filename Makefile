@@ -28,8 +28,8 @@ loop: netlist
 	signoff sim signoff/matcid.toml loop --corner typical --at step=0.9
 
 test: netlist
-	@# signoff queues the modulator's runs in the order of its rows, which puts the agreement's five loop runs
-	@# last, so sixteen are let run at once and the cores share them; the tests and the drawn core run beside it
+	@# signoff queues the modulator's runs in the order of its rows, so sixteen are let run at once and the cores
+	@# share them, which starts the short runs queued behind the long loop runs; the tests and the drawn core run beside it
 	@mkdir -p build/logs; status=0; pids=""; \
 	signoff run -j 16 signoff/matcid.toml > build/logs/matcid.log 2>&1 & pids="$$!"; \
 	nice -n 19 python3 -m pytest -q tests > build/logs/pytest.log 2>&1 & pids="$$pids $$!"; \
@@ -84,6 +84,11 @@ mismatch: netlist layout
 	$(RECORD) "Loop on fixed-seed mismatch samples" doc/results/mismatch.md "extracted core" mismatch build/review/mismatch $(LOOP_COLUMNS) -- \
 	  signoff sim benches/loop_review.toml mismatch -j 8 --out build/review/mismatch
 
+# model against the transistor loop at five dc inputs, outside the sign-off run for its CPU time
+agreement: netlist layout model
+	$(RECORD) "Model against the transistor loop at dc inputs" doc/results/agreement.md "extracted core and model" agreement build/review/agreement -- \
+	  signoff sim benches/loop_review.toml agreement --corner typical --out build/review/agreement
+
 # input path headroom at the five corners
 HEADROOM_COLUMNS = --columns=ring_node_v,input_node_v,tail_ua,sink_mv,input_cascode_mv,tail_cascode_mv,tail_mv,dac_source_mv,dac_cascode_mv
 
@@ -135,7 +140,7 @@ layout-png:
 	klayout -zz -r layout/render.py -rd gds=build/layout/cco_pair.gds -rd png=doc/cco_pair_layout.png
 
 # real-number model: built once before the corners run it side by side
-.PHONY: model slips datasheet
+.PHONY: model slips datasheet agreement
 
 test: model
 
