@@ -660,6 +660,9 @@ def start_deck(folder, name, replacements=None, cache=None):
         for path in stored.iterdir():
             shutil.copy2(path, folder / path.name)
         return None
+    stall = stored.with_name(stored.name + ".stalled")
+    if stall.exists():
+        return f"ngspice failed on the {name} deck: {stall.read_text().strip()} (a run of the same inputs)"
     work = folder / f"run_{name}_{key}"
     work.mkdir(parents=True, exist_ok=True)
     (work / f"{name}_run.sp").write_text(text)
@@ -671,6 +674,8 @@ def start_deck(folder, name, replacements=None, cache=None):
 def finish_deck(folder, name, started):
     if started is None:
         return
+    if isinstance(started, str):
+        raise MeasureError(started)
     process, work, stored = started
     _, error = process.communicate()
     log = work / f"{name}.log"
@@ -678,6 +683,10 @@ def finish_deck(folder, name, started):
     trouble = [line for line in text.splitlines()
                if "error" in line.lower() or "too small" in line.lower() or "aborted" in line.lower()]
     if process.returncode or trouble:
+        stalls = [line for line in trouble if "too small" in line.lower()]
+        if stalls:
+            stored.parent.mkdir(parents=True, exist_ok=True)
+            stored.with_name(stored.name + ".stalled").write_text(stalls[0] + "\n")
         raise MeasureError(f"ngspice failed on the {name} deck: {(trouble or [error.strip()[:200]])[0]}")
     for path in work.iterdir():
         shutil.copy2(path, folder / path.name)

@@ -116,3 +116,21 @@ def test_deck_key_follows_the_cells_that_the_deck_reaches(tmp_path):
 def test_deck_key_refuses_a_missing_include(tmp_path):
     with pytest.raises(OSError):
         blocks.deck_key(f"title\n.include {tmp_path / 'none.spice'}\n")
+
+
+def test_a_stalled_deck_is_remembered(tmp_path, monkeypatch):
+    deck = _deck(tmp_path, CELLS)
+    monkeypatch.setattr(blocks, "deck_text", lambda *args: deck)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    cache = tmp_path / "decks"
+    started = blocks.start_deck(tmp_path, "cco", cache=cache)
+    process, work, _ = started
+    process.wait()
+    (work / "cco.log").write_text("doAnalyses: TRAN:  Timestep too small; trouble with node \"vbc\"\n")
+    with pytest.raises(blocks.MeasureError, match="too small"):
+        blocks.finish_deck(tmp_path, "cco", started)
+    again = blocks.start_deck(tmp_path, "cco", cache=cache)
+    assert isinstance(again, str)
+    with pytest.raises(blocks.MeasureError, match="same inputs"):
+        blocks.finish_deck(tmp_path, "cco", again)
