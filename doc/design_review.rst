@@ -21,7 +21,9 @@ that covers it. A second reading of the plan added cases S1 and S2.
      - serious
      - None in the circuit: the tri-state PFD and the SRO range are fixed by the specification. The row is kept
        and run as written, with the gain carried by Kcco alone, and the model prints its lost edges.
-     - sndr_gain_high on the model, with three recorded attempts. Pending: the model is not built yet.
+     - sndr_gain_high on the model, run as written: 15.7 to 21.3 dB over the corners, missed and pending.
+       Three recorded attempts and the analysis are in doc/notes/sndr-gain-high*.md; the model meets the row only
+       with the SRO span at its row limits and about 0.15 Ts of loop delay.
    * - R2
      - Counting CCO edges from the step misreads the PFD state at the step: DN asserted at the step followed by UP
        pulses reads as two slips, and a real P slip with UP asserted is missed.
@@ -34,7 +36,8 @@ that covers it. A second reading of the plan added cases S1 and S2.
      - serious
      - 30 uA standing current in each input cascode (18 uA sink). The model will carry the input stage's gm(I),
        and the SNDR tone sits at 596 kHz so that HD3 falls in band.
-     - Input-stage HD3 bench (make hd3). The model rows are pending.
+     - Input-stage HD3 bench (make hd3), and the model's input stage with gm(I) from the block benches: HD3 of
+       the model at −3 dBFS is −75 dBc at typical and −70.5 dBc at fast_hot (bench model).
    * - R4
      - The loop-delay budget counted only sampler to DAC, and an SRO ring node at 10 to 20 uA settles in 1.9 to
        5.8 ns, so the SRO could not follow 5 ns UP pulses.
@@ -49,16 +52,18 @@ that covers it. A second reading of the plan added cases S1 and S2.
        gives g = 0.89, where ±90% steps slip in 13 to 47 of 400 idealised runs.
      - serious
      - Design target 0.55 to 0.75 at every corner. The loop-gain bench runs at all five corners.
-     - loop_gain row (loopgain bench) and slips_corners row; model slip counts are pending with the model.
-       On the schematic g runs from 0.552 (slow_hot) to 0.797 (fast_cold), above the design target at fast_cold,
-       and no +90% step slips at any corner.
+     - loop_gain row (loopgain bench) and slips_corners row, and model slip counts over 400 step instants at
+       each corner (make slips, doc/results/slips.md). g runs from 0.542 (slow_hot) to 0.770 (fast_cold), above
+       the design target at fast_cold; no transistor step slips at any corner, and the model loses one edge in
+       400 steps at each of three corners.
    * - R6
      - The plan's ring phase noise was below the limit of an ideal ring: at 55 uA and 0.55 V one ring gives
        3.5 pA/rtHz at 85 C, so the pair gives at least 4.9.
      - serious
      - The noise row carries tails and DAC as the specification defines it, and the noise bench also prints an
        ideal-ring estimate for the pair from the ring's own current, swing, frequency and gain.
-     - noise bench (ring_1mhz); the second SNDR figure is pending with the model.
+     - noise bench (ring_1mhz), and sndr_ring_db of the model bench, an estimate that gates nothing: 58.0 to
+       59.1 dB over the corners.
    * - R7
      - With the ports as named, more current on inp slows CCO P, DN pulses and cB rises, so d = cA − cB has the
        sign of positive feedback.
@@ -70,7 +75,8 @@ that covers it. A second reading of the plan added cases S1 and S2.
        the window, up to 1.25% FS at g = 0.45.
      - moderate
      - A DC-error budget; the agreement bench will correct each mean by the CCO phase change across its window.
-     - tests/test_codes.py (phase-corrected mean). The agreement bench is pending.
+     - tests/test_codes.py and tests/test_agreement.py (phase-corrected mean), and the agreement bench
+       (make agreement), which runs outside the sign-off run for its CPU time.
    * - R9
      - At 90% of full scale the mean phase is 0.45 cycle and the ripple up to ±0.56, against a PFD range of
        0.97 cycle.
@@ -86,8 +92,8 @@ that covers it. A second reading of the plan added cases S1 and S2.
      - The decimator will capture da and db on the falling edge of clk, and its flow will constrain these inputs
        with the minimum and maximum clock-to-output delays measured on the transistor circuit at the fast and
        slow corners.
-     - decimator_hold and decimator_setup rows, pending with the decimator; the delays come from the logic bench
-       (clk_to_out_ps).
+     - decimator_hold and decimator_setup rows (bench flow, 0.158 and 0.423 ns of slack); the input delays are
+       0.2 to 0.563 ns, from the logic bench (clk_to_out_ps) at the locked and crossed corners.
    * - S2
      - After a step, an edge of CCO N that arrives while the PFD's reset is still active, after DN has already
        fallen, is ignored. DN is low at that edge, so a count of edges that meet their own output high misses the
