@@ -14,13 +14,16 @@ from pathlib import Path
 
 import numpy as np
 
-from matcid import MeasureError
+from matcid import MeasureError, model_params
 from matcid.delay_post import clock_to_outputs, follow_delays
 from matcid.edges import find_edges
 from matcid.noise_post import DEVICE, ROW_DEVICES, SINK_DEVICES, cco_labels, read_noise, ring_limit, thermal_current
 from matcid.waves import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
+# this file and the modules it measures with, whose change must void the stored block runs
+MEASUREMENTS = ("__init__.py", "blocks.py", "cco_post.py", "delay_post.py", "edges.py", "frequency.py",
+                "model_params.py", "noise_post.py", "waves.py")
 DECKS = ROOT / "model" / "blocks"
 FS = 160e6
 ICM = 12e-6
@@ -81,16 +84,6 @@ NOISE_TOLERANCE = 0.05
 DAC_TOLERANCE = 0.005
 CLOCK_TOLERANCE = 0.005
 
-SCALARS = ("fs", "icm", "cpd", "delay_cco_sro", "delay_clk_dac", "pfd_reset", "pfd_range")
-TABLES = (
-    ("input_current", "input_gm", "input_gain"),
-    ("cco_p_current", "cco_p_freq"),
-    ("cco_n_current", "cco_n_freq"),
-    ("sro_a_duty", "sro_a_freq"),
-    ("sro_b_duty", "sro_b_freq"),
-    ("noise_freq", "noise_density", "ring_noise_density"),
-)
-VECTORS = {"dac_a": UNITS, "dac_b": UNITS}
 # loose bounds of a working block at any corner, so that a broken bench cannot pass a wild figure to the model
 RANGES = {
     "delay_cco_sro": (0.1e-9, 3e-9),
@@ -108,14 +101,13 @@ RANGES = {
     "noise_density": (1e-13, 1e-9),
     "ring_noise_density": (1e-13, 1e-9),
 }
-KEYS = ("corner",) + SCALARS + tuple(key for group in TABLES for key in group) + tuple(VECTORS)
 
 
 # parameter file
 
 def format_params(params):
     lines = [f"# block simulations of model/blocks at corner {params.get('corner')}, written by matcid.blocks"]
-    for key in KEYS:
+    for key in model_params.KEYS:
         if key not in params:
             raise MeasureError(f"no value for {key}")
         value = params[key]
@@ -124,54 +116,10 @@ def format_params(params):
         else:
             # adding zero turns -0 into 0
             lines.append(f"{key} = " + " ".join(f"{number + 0.0:.6g}" for number in np.atleast_1d(value)))
-    unknown = sorted(set(params) - set(KEYS))
+    unknown = sorted(set(params) - set(model_params.KEYS))
     if unknown:
         raise MeasureError(f"unknown keys {', '.join(unknown)}")
     return "\n".join(lines) + "\n"
-
-
-def parse_params(text, source="parameter file"):
-    found = {}
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.split("#", 1)[0].strip()
-        if not line:
-            continue
-        key, equals, value = line.partition("=")
-        key, words = key.strip(), value.split()
-        if not equals or not key or not words:
-            raise MeasureError(f"{source}:{number}: expected 'key = value', got '{raw.strip()}'")
-        if key not in KEYS:
-            raise MeasureError(f"{source}:{number}: unknown key {key}")
-        if key in found:
-            raise MeasureError(f"{source}:{number}: {key} given twice")
-        if key == "corner":
-            if len(words) != 1:
-                raise MeasureError(f"{source}:{number}: the corner is one word")
-            found[key] = words[0]
-            continue
-        try:
-            values = np.array([float(word) for word in words])
-        except ValueError:
-            raise MeasureError(f"{source}:{number}: {key} has a value that is not a number") from None
-        if not np.all(np.isfinite(values)):
-            raise MeasureError(f"{source}:{number}: {key} is not finite")
-        found[key] = values
-
-    missing = [key for key in KEYS if key not in found]
-    if missing:
-        raise MeasureError(f"{source}: missing {', '.join(missing)}")
-    for key in SCALARS:
-        if found[key].size != 1:
-            raise MeasureError(f"{source}: {key} takes one value")
-        found[key] = float(found[key][0])
-    for group in TABLES:
-        sizes = {found[key].size for key in group}
-        if len(sizes) != 1:
-            raise MeasureError(f"{source}: tables {', '.join(group)} differ in length")
-    for key, size in VECTORS.items():
-        if found[key].size != size:
-            raise MeasureError(f"{source}: {key} takes {size} values")
-    return found
 
 
 def check_ranges(params, ranges=RANGES):
@@ -183,12 +131,12 @@ def check_ranges(params, ranges=RANGES):
 
 def write_param_file(path, params):
     text = format_params(params)
-    check_ranges(parse_params(text, str(path)))
+    check_ranges(model_params.parse(text, str(path)))
     Path(path).write_text(text)
 
 
 def read_param_file(path):
-    return parse_params(Path(path).read_text(), str(path))
+    return model_params.load(path)
 
 
 # stimuli
@@ -861,7 +809,7 @@ def write_params(folder, out_path, cache=ROOT / "build" / "blocks"):
     with open(store.with_suffix(".lock"), "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         if (store / "figures.json").exists():
-            params = parse_params((store / "block.params").read_text(), str(store / "block.params"))
+            params = model_params.load(store / "block.params")
             figures = json.loads((store / "figures.json").read_text())
             print(f"block parameters reused from {store}", file=sys.stderr)
         else:
@@ -879,14 +827,14 @@ def write_params(folder, out_path, cache=ROOT / "build" / "blocks"):
 
 
 def cache_key():
-    """Digest of the corner, its header, the cells without their comment lines, the decks and this file."""
+    """Digest of the corner, its header, the cells without their comment lines, the decks and the measurements."""
     digest = hashlib.sha256()
     for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VDDD", "SIGNOFF_TEMP"):
         digest.update(f"{name}={os.environ[name]}\n".encode())
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     digest.update("\n".join(line for line in netlist.splitlines() if not line.startswith("*")).encode())
-    sources = [Path(os.environ["SIGNOFF_HEADER"]), Path(__file__), *sorted(DECKS.glob("*.sp")),
-               *sorted((ROOT / "spice").glob("*.spice"))]
+    sources = [Path(os.environ["SIGNOFF_HEADER"]), *(Path(__file__).with_name(name) for name in MEASUREMENTS),
+               *sorted(DECKS.glob("*.sp")), *sorted((ROOT / "spice").glob("*.spice"))]
     for path in sources:
         digest.update(path.read_bytes())
     return digest.hexdigest()[:16]

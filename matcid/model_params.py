@@ -132,10 +132,20 @@ def unit_current(params):
     return float(np.mean(np.concatenate([params["dac_a"], params["dac_b"]])))
 
 
+def sro_lines(params):
+    """fL and fH of each SRO's duty line, side a then b."""
+    return [sro_line(params[f"sro_{side}_duty"], params[f"sro_{side}_freq"]) for side in "ab"]
+
+
+def gain(kcco_hz_per_a, iu, span, fs):
+    """g = Kcco * 2 Iu * 10 (fH - fL) * Ts^2, with Kcco of one ring and 10 SRO states a period."""
+    return kcco_hz_per_a * 2 * iu * STATES * span / fs ** 2
+
+
 def loop_gain(params, kcco_scale=1.0):
-    """g = Kcco * 2 Iu * 10 (fH - fL) * Ts^2 from the tables."""
-    span = np.mean([np.diff(sro_line(params[f"sro_{side}_duty"], params[f"sro_{side}_freq"]))[0] for side in "ab"])
-    return kcco_scale * kcco(params) * 2 * unit_current(params) * STATES * span / params["fs"] ** 2
+    """g from the tables: Kcco at mid code, the mean unit current and the mean span of the SRO lines."""
+    low, high = np.mean(sro_lines(params), axis=0)
+    return gain(kcco_scale * kcco(params), unit_current(params), high - low, params["fs"])
 
 
 def codes_per_cycle(params, kcco_scale=1.0):
@@ -153,8 +163,7 @@ def transfer(params):
 def flat_text(params):
     """The model's own input: each block is a name, a count and the values, in the order the model reads them."""
     current, node = transfer(params)
-    a_low, a_high = sro_line(params["sro_a_duty"], params["sro_a_freq"])
-    b_low, b_high = sro_line(params["sro_b_duty"], params["sro_b_freq"])
+    (a_low, a_high), (b_low, b_high) = sro_lines(params)
     blocks = [
         ("fs", [params["fs"]]), ("icm", [params["icm"]]), ("cpd", [params["cpd"]]),
         ("input_current", params["input_current"]), ("input_gm", params["input_gm"]),

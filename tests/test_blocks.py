@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from matcid import MeasureError, blocks
+from matcid import MeasureError, blocks, model_params
 from matcid.noise_post import thermal_current
 from matcid.waves import Waves
 
@@ -284,7 +284,7 @@ def test_parameter_file_round_trip(tmp_path):
     blocks.write_param_file(path, params)
     again = blocks.read_param_file(path)
     assert again["corner"] == params["corner"]
-    for key in blocks.KEYS[1:]:
+    for key in model_params.KEYS[1:]:
         assert np.atleast_1d(again[key]) == pytest.approx(np.atleast_1d(params[key]), rel=1e-5)
     assert again["cco_p_current"][0] == pytest.approx(-50e-6)
 
@@ -293,7 +293,7 @@ def test_parameter_file_round_trip(tmp_path):
     ("unknown_key.params", "unknown key"),
     ("missing_key.params", "missing"),
     ("text_value.params", "not a number"),
-    ("unequal_tables.params", "differ in length"),
+    ("unequal_tables.params", "unequal length"),
     ("no_equals.params", "expected"),
 ])
 def test_parameter_file_refused(name, message):
@@ -405,8 +405,10 @@ def test_noise_points_wrong_frequency_or_missing(tmp_path):
 def test_writer_refuses_out_of_range(tmp_path, key, factor):
     params = blocks.read_param_file(CASES / "good.params")
     params[key] = params[key] * factor
-    with pytest.raises(MeasureError, match="outside"):
+    # a negative delay is refused by the parser before the range check
+    with pytest.raises(MeasureError, match="outside|must be positive"):
         blocks.write_param_file(tmp_path / "out.params", params)
+    assert not (tmp_path / "out.params").exists()
 
 
 def sro_waves(segments, f_low=20e6, f_high=60e6, delay=0.4e-9, period=5e-9):

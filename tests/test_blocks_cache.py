@@ -1,8 +1,12 @@
+import shutil
+import subprocess
+import sys
+
 import pytest
 
 from matcid import blocks
 
-PARAMS = blocks.parse_params((blocks.ROOT / "tests" / "cases" / "blocks" / "good.params").read_text())
+PARAMS = blocks.read_param_file(blocks.ROOT / "tests" / "cases" / "blocks" / "good.params")
 
 
 @pytest.fixture
@@ -134,3 +138,24 @@ def test_a_stalled_deck_is_remembered(tmp_path, monkeypatch):
     assert isinstance(again, str)
     with pytest.raises(blocks.MeasureError, match="same inputs"):
         blocks.finish_deck(tmp_path, "cco", again)
+
+
+def test_the_key_covers_every_module_that_measures():
+    # a fresh interpreter, so that only what blocks itself imports is loaded
+    script = "import sys, matcid.blocks; print(' '.join(sorted(name for name in sys.modules if name.startswith('matcid'))))"
+    loaded = subprocess.run([sys.executable, "-c", script], cwd=blocks.ROOT, capture_output=True, text=True,
+                            check=True).stdout.split()
+    files = {"__init__.py" if name == "matcid" else name.split(".", 1)[1] + ".py" for name in loaded}
+    assert "blocks.py" in files
+    assert files <= set(blocks.MEASUREMENTS)
+
+
+def test_a_change_in_a_measurement_runs_again(corner, monkeypatch, tmp_path):
+    folder, _, runs = corner
+    blocks.write_params(folder / "a", folder / "a.params", cache=folder / "cache")
+    copy = tmp_path / "package"
+    shutil.copytree(blocks.ROOT / "matcid", copy)
+    (copy / "edges.py").write_text((copy / "edges.py").read_text() + "\n# changed\n")
+    monkeypatch.setattr(blocks, "__file__", str(copy / "blocks.py"))
+    blocks.write_params(folder / "b", folder / "b.params", cache=folder / "cache")
+    assert len(runs) == 2

@@ -3,7 +3,7 @@ import pytest
 from pathlib import Path
 
 from matcid import MeasureError, model_params
-from matcid.loopgain import figures, loop_gain
+from matcid.loopgain import figures
 from matcid.noise_post import kcco_from_runs
 
 CASES = Path(__file__).parent / "cases" / "model"
@@ -11,39 +11,46 @@ CASES = Path(__file__).parent / "cases" / "model"
 
 def test_plan_numbers_give_0_7():
     # Kcco 2.8 MHz/uA, Iu 8 uA, fL 20 MHz, fH 60 MHz, Ts 6.25 ns
-    assert loop_gain(2.8e12, 8e-6, 20e6, 60e6) == pytest.approx(0.7, rel=1e-12)
+    assert model_params.gain(2.8e12, 8e-6, 40e6, 160e6) == pytest.approx(0.7, rel=1e-12)
 
 
 def test_each_factor_counts_once():
-    base = loop_gain(2.8e12, 8e-6, 20e6, 60e6)
-    assert loop_gain(5.6e12, 8e-6, 20e6, 60e6) == pytest.approx(2 * base)
-    assert loop_gain(2.8e12, 16e-6, 20e6, 60e6) == pytest.approx(2 * base)
-    assert loop_gain(2.8e12, 8e-6, 20e6, 100e6) == pytest.approx(2 * base)
-    assert loop_gain(2.8e12, 8e-6, 20e6, 60e6, ts=12.5e-9) == pytest.approx(4 * base)
+    base = model_params.gain(2.8e12, 8e-6, 40e6, 160e6)
+    assert model_params.gain(5.6e12, 8e-6, 40e6, 160e6) == pytest.approx(2 * base)
+    assert model_params.gain(2.8e12, 16e-6, 40e6, 160e6) == pytest.approx(2 * base)
+    assert model_params.gain(2.8e12, 8e-6, 80e6, 160e6) == pytest.approx(2 * base)
+    assert model_params.gain(2.8e12, 8e-6, 40e6, 80e6) == pytest.approx(4 * base)
 
 
-def test_swapped_sro_frequencies_give_a_negative_gain():
-    assert loop_gain(2.8e12, 8e-6, 60e6, 20e6) == pytest.approx(-0.7)
-
-
-def test_figures_from_tables_of_known_slope_and_span():
+def known_tables(f_low=20e6, f_high=60e6):
     params = model_params.load(CASES / "typical.params")
     params["cco_p_freq"] = 194e6 + 2.8e12 * params["cco_p_current"]
     params["cco_n_freq"] = 194e6 + 2.8e12 * params["cco_n_current"]
     for side in "ab":
-        params[f"sro_{side}_freq"] = 20e6 + 40e6 * params[f"sro_{side}_duty"]
+        params[f"sro_{side}_freq"] = f_low + (f_high - f_low) * params[f"sro_{side}_duty"]
     params["dac_a"][:] = 8e-6
     params["dac_b"][:] = 8e-6
-    found = figures(params)
+    return params
+
+
+def test_figures_from_tables_of_known_slope_and_span():
+    found = figures(known_tables())
     assert found["ghts2"] == pytest.approx(0.7)
     assert found["kcco_mhz_per_ua"] == pytest.approx(2.8)
     assert (found["fl_fs"], found["fh_fs"]) == pytest.approx((0.125, 0.375))
     assert found["iu_ua"] == pytest.approx(8.0)
 
 
-def test_figures_agree_with_the_model_gain():
-    params = model_params.load(CASES / "typical.params")
-    assert figures(params)["ghts2"] == pytest.approx(model_params.loop_gain(params))
+def test_sro_falling_with_duty_gives_a_negative_gain():
+    assert figures(known_tables(60e6, 20e6))["ghts2"] == pytest.approx(-0.7)
+
+
+def test_unequal_sros_are_averaged_in_both_orders():
+    for fast, slow in ("ab", "ba"):
+        params = known_tables()
+        params[f"sro_{fast}_freq"] = 20e6 + 60e6 * params[f"sro_{fast}_duty"]
+        params[f"sro_{slow}_freq"] = 20e6 + 20e6 * params[f"sro_{slow}_duty"]
+        assert figures(params)["ghts2"] == pytest.approx(0.7)
 
 
 def test_kcco_from_opposite_steps():
