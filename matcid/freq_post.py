@@ -2,7 +2,7 @@ import os
 import sys
 from pathlib import Path
 
-from matcid import MeasureError
+from matcid import MeasureError, report
 from matcid.frequency import frequency
 from matcid.waves import read_params, read_wrdata, require
 
@@ -64,19 +64,7 @@ def measure(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("freq_post: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        figures = measure(folder)
-    except (MeasureError, OSError) as error:
-        print(f"freq_post: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("freq_post", lambda: measure(os.environ["SIGNOFF_DIR"]))
 
 
 if __name__ == "__main__":

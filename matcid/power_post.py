@@ -64,11 +64,7 @@ def measure(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("power_post: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    return report("power_post", lambda: measure(folder))
+    return report("power_post", lambda: measure(os.environ["SIGNOFF_DIR"]))
 
 
 if __name__ == "__main__":

@@ -40,13 +40,6 @@ def run_folder(tmp_path):
     return tmp_path
 
 
-def run_main(folder, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    status = main()
-    output = capsys.readouterr()
-    return status, output.out, output.err
-
-
 def test_frequencies_in_units_of_fs(run_folder):
     environment = dict(os.environ, SIGNOFF_DIR=str(run_folder))
     result = subprocess.run(
@@ -69,9 +62,9 @@ def test_frequencies_in_hertz_without_fs(run_folder):
     assert figures["f_outn"] == pytest.approx(202e6, rel=1e-5)
 
 
-def test_ring_node_needs_its_own_level(run_folder, monkeypatch, capsys):
+def test_ring_node_needs_its_own_level(run_folder, run_post):
     (run_folder / "freq.par").write_text(PARAMS.replace("v(xdut.x1.n3) 0.525", "v(xdut.x1.n3)"))
-    status, out, err = run_main(run_folder, monkeypatch, capsys)
+    status, out, err = run_post(main, run_folder)
 
     assert status != 0
     assert "whole periods" in err
@@ -90,26 +83,26 @@ def test_ring_node_needs_its_own_level(run_folder, monkeypatch, capsys):
         ("fs = 160e6", "fs = 0", "fs must be positive"),
     ],
 )
-def test_bad_settings_fail(run_folder, monkeypatch, capsys, old, new, message):
+def test_bad_settings_fail(run_folder, old, new, message, run_post):
     (run_folder / "freq.par").write_text(PARAMS.replace(old, new))
-    status, out, err = run_main(run_folder, monkeypatch, capsys)
+    status, out, err = run_post(main, run_folder)
 
     assert status != 0
     assert message in err
     assert out == ""
 
 
-def test_no_vector_to_measure_fails(run_folder, monkeypatch, capsys):
+def test_no_vector_to_measure_fails(run_folder, run_post):
     (run_folder / "freq.par").write_text("start = 20e-9\nstop = 190e-9\nlevel = 0.6\n")
-    status, _, err = run_main(run_folder, monkeypatch, capsys)
+    status, _, err = run_post(main, run_folder)
 
     assert status != 0
     assert "names no vector" in err
 
 
-def test_missing_data_fails(run_folder, monkeypatch, capsys):
+def test_missing_data_fails(run_folder, run_post):
     (run_folder / "freq.dat").unlink()
-    status, out, err = run_main(run_folder, monkeypatch, capsys)
+    status, out, err = run_post(main, run_folder)
 
     assert status != 0
     assert "freq.dat" in err

@@ -133,13 +133,6 @@ def run_post(folder):
     )
 
 
-def run_main(folder, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    status = main()
-    output = capsys.readouterr()
-    return status, output.out, output.err
-
-
 def figures(output):
     values = {}
     for line in output.splitlines():
@@ -211,9 +204,9 @@ def test_missing_run_folder_variable_fails():
 
 
 @pytest.mark.parametrize("name", ["loop.par", "loop.dat"])
-def test_missing_file_fails(run_folder, monkeypatch, capsys, name):
+def test_missing_file_fails(run_folder, name, run_post):
     (run_folder / name).unlink()
-    status, out, err = run_main(run_folder, monkeypatch, capsys)
+    status, out, err = run_post(main, run_folder)
 
     assert status != 0
     assert name in err
@@ -221,14 +214,14 @@ def test_missing_file_fails(run_folder, monkeypatch, capsys, name):
 
 
 @pytest.mark.parametrize("vector", ["v(clk)", "v(up)", "v(dn)", "v(ckn)", "v(db4)", "i(vvddd)"])
-def test_missing_vector_fails(run_folder, monkeypatch, capsys, vector):
+def test_missing_vector_fails(run_folder, vector, run_post):
     def drop(lines):
         column = lines[0].split().index(vector)
         rows = [line.split() for line in lines]
         return [" ".join(fields[:column] + fields[column + 1 :]) for fields in rows]
 
     edit(run_folder / "loop.dat", drop)
-    status, out, err = run_main(run_folder, monkeypatch, capsys)
+    status, out, err = run_post(main, run_folder)
 
     assert status != 0
     assert f"no vector {vector}" in err
@@ -236,32 +229,32 @@ def test_missing_vector_fails(run_folder, monkeypatch, capsys, vector):
 
 
 @pytest.mark.parametrize("name", ["iu", "t_step", "vddd", "ts"])
-def test_missing_parameter_fails(run_folder, monkeypatch, capsys, name):
+def test_missing_parameter_fails(run_folder, name, run_post):
     edit(run_folder / "loop.par", lambda lines: [line for line in lines if not line.startswith(name + " ")])
-    status, out, err = run_main(run_folder, monkeypatch, capsys)
+    status, out, err = run_post(main, run_folder)
 
     assert status != 0
     assert f"missing {name}" in err
     assert out == ""
 
 
-def test_short_run_fails(run_folder, monkeypatch, capsys):
+def test_short_run_fails(run_folder, run_post):
     # a run that stops before clock 95 after the step has no full window
     edit(run_folder / "loop.dat", lambda lines: lines[: len(lines) * 3 // 4])
-    status, out, err = run_main(run_folder, monkeypatch, capsys)
+    status, out, err = run_post(main, run_folder)
 
     assert status != 0
     assert "clock 95 after the step" in err
     assert out == ""
 
 
-def test_garbled_data_fails(run_folder, monkeypatch, capsys):
+def test_garbled_data_fails(run_folder, run_post):
     def cut(lines):
         lines[500] = lines[500][:40]
         return lines
 
     edit(run_folder / "loop.dat", cut)
-    status, out, err = run_main(run_folder, monkeypatch, capsys)
+    status, out, err = run_post(main, run_folder)
 
     assert status != 0
     assert ":501:" in err

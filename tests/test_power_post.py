@@ -57,20 +57,13 @@ def write_run(folder, scale=None, drop=(), params=None):
     return folder
 
 
-def run_main(folder, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    status = main()
-    output = capsys.readouterr()
-    return status, output.out, output.err
-
-
 def expected(name):
     microamps, rail = DRAWN[name]
     return microamps * (VDD if rail == "vdd" else VDDD)
 
 
-def test_known_run(tmp_path, monkeypatch, capsys):
-    status, out, err = run_main(write_run(tmp_path), monkeypatch, capsys)
+def test_known_run(tmp_path, run_post):
+    status, out, err = run_post(main, write_run(tmp_path))
 
     assert status == 0, err
     values = {name: float(value) for name, _, value in (line.partition(" = ") for line in out.splitlines())}
@@ -133,8 +126,8 @@ def test_dead_block_fails(tmp_path):
 
 
 @pytest.mark.parametrize("vector", [*DRAWN, "i(vvdd)", "i(vvddd)"])
-def test_missing_column_fails(tmp_path, monkeypatch, capsys, vector):
-    status, out, err = run_main(write_run(tmp_path, drop=[vector]), monkeypatch, capsys)
+def test_missing_column_fails(tmp_path, vector, run_post):
+    status, out, err = run_post(main, write_run(tmp_path, drop=[vector]))
 
     assert status != 0
     assert f"no vector {vector}" in err
@@ -142,11 +135,11 @@ def test_missing_column_fails(tmp_path, monkeypatch, capsys, vector):
 
 
 @pytest.mark.parametrize("name", ["vdd", "vddd", "ts", "t_start", "t_stop"])
-def test_missing_parameter_fails(tmp_path, monkeypatch, capsys, name):
+def test_missing_parameter_fails(tmp_path, name, run_post):
     write_run(tmp_path)
     path = tmp_path / "power.par"
     path.write_text("".join(line + "\n" for line in path.read_text().splitlines() if not line.startswith(name + " ")))
-    status, out, err = run_main(tmp_path, monkeypatch, capsys)
+    status, out, err = run_post(main, tmp_path)
 
     assert status != 0
     assert f"missing {name}" in err
@@ -168,13 +161,13 @@ def test_run_that_stops_early_fails(tmp_path):
         measure(tmp_path)
 
 
-def test_garbled_data_fails(tmp_path, monkeypatch, capsys):
+def test_garbled_data_fails(tmp_path, run_post):
     write_run(tmp_path)
     path = tmp_path / "power.dat"
     lines = path.read_text().splitlines()
     lines[300] = lines[300][:50]
     path.write_text("\n".join(lines) + "\n")
-    status, out, err = run_main(tmp_path, monkeypatch, capsys)
+    status, out, err = run_post(main, tmp_path)
 
     assert status != 0
     assert ":301:" in err
@@ -182,10 +175,10 @@ def test_garbled_data_fails(tmp_path, monkeypatch, capsys):
 
 
 @pytest.mark.parametrize("name", ["power.par", "power.dat"])
-def test_missing_file_fails(tmp_path, monkeypatch, capsys, name):
+def test_missing_file_fails(tmp_path, name, run_post):
     write_run(tmp_path)
     (tmp_path / name).unlink()
-    status, out, err = run_main(tmp_path, monkeypatch, capsys)
+    status, out, err = run_post(main, tmp_path)
 
     assert status != 0
     assert name in err
