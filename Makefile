@@ -84,10 +84,10 @@ mismatch: netlist layout
 	$(RECORD) "Loop on fixed-seed mismatch samples" doc/results/mismatch.md "extracted core" mismatch build/review/mismatch $(LOOP_COLUMNS) -- \
 	  signoff sim benches/loop_review.toml mismatch -j 8 --out build/review/mismatch
 
-# the sign-off's agreement bench alone, recorded
+# model against the transistor loop at five dc inputs, outside the sign-off run for its CPU time
 agreement: netlist layout model
 	$(RECORD) "Model against the transistor loop at dc inputs" doc/results/agreement.md "extracted core and model" agreement build/review/agreement -- \
-	  signoff sim signoff/matcid.toml agreement --corner typical --out build/review/agreement
+	  signoff sim benches/loop_review.toml agreement --corner typical --out build/review/agreement
 
 # input path headroom at the five corners
 HEADROOM_COLUMNS = --columns=ring_node_v,input_node_v,tail_ua,sink_mv,input_cascode_mv,tail_cascode_mv,tail_mv,dac_source_mv,dac_cascode_mv

@@ -74,9 +74,9 @@ that covers it. A second reading of the plan added cases S1 and S2.
      - The mean of 64 integer codes moves in steps of 0.625% FS, and its error is the change of CCO phase across
        the window, up to 1.25% FS at g = 0.45.
      - moderate
-     - A DC-error budget; the agreement bench corrects each mean by the CCO phase change across its window.
+     - A DC-error budget; the agreement bench will correct each mean by the CCO phase change across its window.
      - tests/test_codes.py and tests/test_agreement.py (phase-corrected mean), and the agreement bench
-       (row model_agreement).
+       (make agreement), which runs outside the sign-off run for its CPU time.
    * - R9
      - At 90% of full scale the mean phase is 0.45 cycle and the ripple up to ±0.56, against a PFD range of
        0.97 cycle.

@@ -24,7 +24,8 @@ its extracted netlist, with the other cells as xschem schematics with estimated 
 models in ngspice. The model rows run the real-number model with block parameters that the model bench simulates
 at the same corner. The figures below come from one clean-clone run of `.ci/run`, at the five corners of the
 specification unless a corner is named. Its verdict for matcid is SIGNOFF OPEN: the loop-gain 1.1 SNDR row is
-missed (signoff/pending). Every other row is met. `signoff run signoff/cco_pair.toml` judges the drawn core alone and gives SIGNOFF PASS. doc/datasheet.md
+missed, and the model-against-transistor row runs outside the sign-off run (signoff/pending). Every other row is
+met. `signoff run signoff/cco_pair.toml` judges the drawn core alone and gives SIGNOFF PASS. doc/datasheet.md
 gives every row with its view and run.
 
 | Row | Limit | Result | View and corner |
@@ -42,7 +43,7 @@ gives every row with its view and run.
 | SNDR at −3 dBFS in 2 MHz | at least 58 dB | 60.3 to 61.7 dB | model, worst at slow_cold |
 | SNDR with g = 0.45 | at least 58 dB | 60.0 to 61.3 dB | model |
 | SNDR with g = 1.1 | at least 58 dB | 15.7 to 21.3 dB, missed (PFD edges lost) | model |
-| Model against transistors, DC | at most 1% FS | 0.41% FS at five dc inputs | model and extracted core, typical |
+| Model against transistors, DC | at most 1% FS | 0.41% FS, by `make agreement` | model and extracted core, typical |
 | Drawn core mismatch (cco_pair configuration) | sigma at most 1% | 0.238%, 24 samples | extracted core, typical |
 | Decimator bench and reset test | 0 failures, 0 unknown outputs | 0 and 0 | RTL in Icarus, driven by the model's bits |
 | Decimator setup, hold, routing | slack at least 0, no violation | 0.423 ns, 0.158 ns, 0 | stock OpenROAD flow, slow and fast corners |
@@ -84,8 +85,8 @@ The review benches are make targets whose results are written to doc/results/: `
 `make sro-linearity`, `make delay`, `make pfd`, `make logic`, `make headroom`, `make power`, or all of them with
 `make review`. Longer ones are kept apart: `make steps` (the loop at eight step instants at slow_cold and four at
 typical), `make mismatch` (the loop on four fixed-seed mismatch samples), `make crossed` (the block benches at the
-crossings of the supply, temperature and passive ranges), `make agreement` (the sign-off's agreement bench
-alone, recorded) and `make slips` (model slips over 400 step instants at every corner). `make layout` builds the
+crossings of the supply, temperature and passive ranges), `make agreement` (the model against the transistor loop
+at five dc inputs) and `make slips` (model slips over 400 step instants at every corner). `make layout` builds the
 drawn core under build/layout/ and `make layout-png` redraws doc/cco_pair_layout.png from it. `make datasheet`
 draws the datasheet's plots in doc/plots/ from the model and loop runs of the last `make test`.
 

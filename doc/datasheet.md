@@ -75,7 +75,7 @@ clean-clone run of `.ci/run` at commit d2ffc24 (`signoff run signoff/matcid.toml
 | SNDR with g = 0.45 by Kcco | at least 58 dB | 60.0 (slow_cold) to 61.3 dB | model | bench model |
 | SNDR with g = 1.1 by Kcco | at least 58 dB | 15.7 (slow_cold) to 21.3 dB, 261 to 1274 lost edges: missed | model | bench model |
 | SNDR stretch goal | at least 62 dB | 60.3 to 61.7 dB: missed | model | bench model |
-| Model against transistors, DC transfer, typical | at most 1% FS | 0.41% FS | model and extracted core | bench agreement |
+| Model against transistors, DC transfer, typical | at most 1% FS | 0.41% FS | model and extracted core | make agreement (outside the sign-off run) |
 | Drawn core mismatch (configuration cco_pair) | at most 1% | 0.238%, 24 samples | extracted core | bench core |
 | Decimator bench failures | 0 | 0 (299 outputs from the model's own bits, 298 synthetic) | RTL, Icarus | bench decimator |
 | Decimator outputs unknown after reset | 0 | 0 | RTL, Icarus | bench decimator |
@@ -175,6 +175,9 @@ The drawn CCO pair (layout/cco_pair.tcl).
   0.97 cycle, so edges are lost. Three attempts with the model (doc/notes/sndr-gain-high*.md) gave 26.7 dB with
   the SRO span at its row limits, 19.4 dB with 12 uA units and 38.6 dB with no loop delay. The model meets the row
   only with the widest span and about 0.15 Ts of loop delay, half of the circuit's.
+- The model-against-transistor row runs as `make agreement`, outside the sign-off run. With its five transistor
+  loop runs inside, the clean-clone CI run took 30 min 26 s on 8 cores, against 22 min 9 s without them
+  (doc/notes/loop-run-time.md).
 - The stretch SNDR of 62 dB is missed by 0.3 to 1.7 dB. Tails and DAC set the in-band floor (about 5 pA/rtHz).
 - Over 400 model step instants at ±0.9 FS, one PFD edge is lost after a step at slow_hot and one at fast_cold,
   and one on a return to zero at fast_hot; the widest pulse reaches 0.97 cycle (doc/results/slips.md). The

@@ -1,6 +1,6 @@
 # Model against the transistor loop at dc inputs
 
-Made by `signoff sim signoff/matcid.toml agreement --corner typical --out build/review/agreement`, on the extracted core and model.
+Made by `signoff sim benches/loop_review.toml agreement --corner typical --out build/review/agreement`, on the extracted core and model.
 
 typical:
 
