@@ -140,7 +140,7 @@ layout-png:
 	klayout -zz -r layout/render.py -rd gds=build/layout/cco_pair.gds -rd png=doc/cco_pair_layout.png
 
 # real-number model: built once before the corners run it side by side
-.PHONY: model slips datasheet agreement
+.PHONY: model slips datasheet agreement tone tone-integration
 
 test: model
 
@@ -163,3 +163,25 @@ datasheet:
 	cp $(SIGNOFF_SPEC)/model/*/*.params build/datasheet/params/
 	python3 -m matcid.plots doc/plots --params build/datasheet/params/typical.params --corners build/datasheet/params \
 	  --loop $(SIGNOFF_SPEC)/loop/typical_step_0.9/loop.dat
+
+# a -3 dBFS tone through the transistor loop beside the model on the same input, 2048 clocks at typical; the
+# transistor run takes about four hours on one thread
+TONE_RUN = build/review/tone/run/spec
+
+tone: netlist layout model
+	signoff sim benches/loop_review.toml tone tone_model --corner typical -j 2 --out build/review/tone/run
+	python3 -m matcid.tone_record $(TONE_RUN)/tone/typical $(TONE_RUN)/tone_model/typical \
+	  --record doc/results/tone.md --plot doc/plots/tone.png
+
+# the tone deck over 1024 clocks with the integration tightened step by step (doc/notes/tone-integration.md)
+TONE_LEVELS = L0:--at=maxstep=100p L1:--at=maxstep=25p L2:--at=maxstep=25p,--at=reltol=1e-4 \
+  L3:--at=maxstep=25p,--at=reltol=1e-4,--at=chgtol=1e-16
+
+tone-integration: netlist layout model
+	@mkdir -p build/review/tone_integration
+	@for level in $(TONE_LEVELS); do \
+	  name=$${level%%:*}; settings=$$(echo $${level#*:} | tr ',' ' '); \
+	  signoff sim benches/loop_review.toml tone --corner typical --at clocks=1024 $$settings \
+	    --out build/review/tone_integration/$$name > build/review/tone_integration/$$name.log 2>&1 & \
+	done; wait
+	signoff sim benches/loop_review.toml tone_model --corner typical --at clocks=1024 --out build/review/tone_integration/model

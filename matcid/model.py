@@ -100,6 +100,8 @@ class Model:
             density = self.params["noise_density"]
         elif noise == "ring":
             density = np.hypot(self.params["noise_density"], self.params["ring_noise_density"])
+        elif noise == "off":
+            density = np.zeros_like(self.params["noise_density"])
         else:
             raise MeasureError(f"unknown noise '{noise}'")
         output = self.folder / f"{name}.txt"

@@ -1,0 +1,71 @@
+"""The model on the tone of the transistor tone deck, with block parameters simulated at the same corner."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from matcid import MeasureError, blocks, model_params, report, tone
+from matcid.model import FULL_SCALE, SETTLE, Model, build
+from matcid.tone_post import write_codes
+
+# the tone deck's record and tone: bin 7 of 2048 clocks
+RECORD = 2048
+TONE_BIN = 7
+
+
+def tone_frequency(fs):
+    return TONE_BIN / RECORD * fs
+
+
+def record_length():
+    """The record's length in clocks, RECORD unless the run sets the deck's parameter clocks."""
+    text = os.environ.get("SIGNOFF_CLOCKS", str(RECORD))
+    try:
+        clocks = int(float(text))
+    except ValueError:
+        raise MeasureError(f"clocks = {text} is not a number") from None
+    if clocks < 256:
+        raise MeasureError(f"a tone record of {clocks} clocks is too short")
+    return clocks
+
+
+def run_tone(model, clocks, noise):
+    fs = model.params["fs"]
+    result = model.run(f"tone_{noise}", SETTLE + clocks, 1.0, noise, amplitude=FULL_SCALE * 1e6 / np.sqrt(2),
+                       tone=tone_frequency(fs))
+    return result["d"][SETTLE : SETTLE + clocks], int(result["lost"][SETTLE:].sum())
+
+
+def _run():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    clocks = record_length()
+    params_path = folder / f"{os.environ['SIGNOFF_CORNER']}.params"
+    blocks.write_params(folder, params_path)
+    model = Model(model_params.load(params_path), folder / "model", build())
+    fs = model.params["fs"]
+
+    quiet, lost = run_tone(model, clocks, "off")
+    noisy, lost_noisy = run_tone(model, clocks, "tails")
+    write_codes(folder / "codes.txt", quiet, f"model without noise, {clocks} clocks after {SETTLE}")
+    write_codes(folder / "codes_noise.txt", noisy, f"model with the row noise, {clocks} clocks after {SETTLE}")
+
+    found = tone.figures(quiet, fs, tone_frequency(fs))
+    with_noise = tone.figures(noisy, fs, tone_frequency(fs))
+    found.update({
+        "sndr_noise_db": with_noise["sndr_db"],
+        "noise_power": max(with_noise["error_power"] - found["error_power"], 0.0),
+        "clocks": clocks,
+        "lost_edges": lost + lost_noisy,
+        "mean_code": float(np.mean(quiet)),
+    })
+    return found
+
+
+def main():
+    return report("tone_model", _run)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
