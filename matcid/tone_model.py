@@ -13,6 +13,9 @@ from matcid.tone_post import write_codes
 # the tone deck's record and tone: bin 7 of 2048 clocks
 RECORD = 2048
 TONE_BIN = 7
+# one record of a short window varies by some dB from window to window, so the model also gives the spread of
+# its figure over this many windows that follow
+WINDOWS = 8
 
 
 def tone_frequency(fs):
@@ -31,11 +34,13 @@ def record_length():
     return clocks
 
 
-def run_tone(model, clocks, noise):
+def run_tone(model, clocks, noise, windows=1):
+    """Codes of each window of clocks after the settling clocks, and the lost edges over them."""
     fs = model.params["fs"]
-    result = model.run(f"tone_{noise}", SETTLE + clocks, 1.0, noise, amplitude=FULL_SCALE * 1e6 / np.sqrt(2),
-                       tone=tone_frequency(fs))
-    return result["d"][SETTLE : SETTLE + clocks], int(result["lost"][SETTLE:].sum())
+    result = model.run(f"tone_{noise}", SETTLE + windows * clocks, 1.0, noise,
+                       amplitude=FULL_SCALE * 1e6 / np.sqrt(2), tone=tone_frequency(fs))
+    records = result["d"][SETTLE:].reshape(windows, clocks)
+    return records, int(result["lost"][SETTLE:].sum())
 
 
 def _run():
@@ -46,15 +51,24 @@ def _run():
     model = Model(model_params.load(params_path), folder / "model", build())
     fs = model.params["fs"]
 
-    quiet, lost = run_tone(model, clocks, "off")
-    noisy, lost_noisy = run_tone(model, clocks, "tails")
-    write_codes(folder / "codes.txt", quiet, f"model without noise, {clocks} clocks after {SETTLE}")
-    write_codes(folder / "codes_noise.txt", noisy, f"model with the row noise, {clocks} clocks after {SETTLE}")
+    quiet_windows, lost = run_tone(model, clocks, "off", WINDOWS)
+    noisy_windows, lost_noisy = run_tone(model, clocks, "tails", WINDOWS)
+    quiet, noisy = quiet_windows[0], noisy_windows[0]
+    write_codes(folder / "codes.txt", quiet_windows.ravel(),
+                f"model without noise, {WINDOWS} windows of {clocks} clocks after {SETTLE}")
+    write_codes(folder / "codes_noise.txt", noisy_windows.ravel(),
+                f"model with the row noise, {WINDOWS} windows of {clocks} clocks after {SETTLE}")
 
     found = tone.figures(quiet, fs, tone_frequency(fs))
     with_noise = tone.figures(noisy, fs, tone_frequency(fs))
+    spread = [tone.figures(codes, fs, tone_frequency(fs))["sndr_db"] for codes in quiet_windows]
+    spread_noise = [tone.figures(codes, fs, tone_frequency(fs))["sndr_db"] for codes in noisy_windows]
     found.update({
         "sndr_noise_db": with_noise["sndr_db"],
+        "sndr_windows_min_db": min(spread),
+        "sndr_windows_max_db": max(spread),
+        "sndr_noise_windows_min_db": min(spread_noise),
+        "sndr_noise_windows_max_db": max(spread_noise),
         "noise_power": max(with_noise["error_power"] - found["error_power"], 0.0),
         "clocks": clocks,
         "lost_edges": lost + lost_noisy,

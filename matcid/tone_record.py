@@ -12,6 +12,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from matcid import MeasureError, tone  # noqa: E402
+from matcid.tone_model import WINDOWS  # noqa: E402
 from matcid.tone_post import read_codes  # noqa: E402
 from matcid.waves import read_params, require  # noqa: E402
 
@@ -25,12 +26,14 @@ def compare(transistor_folder, model_folder):
     params_path = Path(transistor_folder) / "tone.par"
     ts, ftone, clocks = require(read_params(params_path), ["ts", "ftone", "clocks"], params_path)
     clocks, fs = int(round(clocks)), 1 / ts
-    records = {
-        "transistor": read_codes(Path(transistor_folder) / "codes.txt", clocks),
-        "model": read_codes(Path(model_folder) / "codes.txt", clocks),
-        "model_noise": read_codes(Path(model_folder) / "codes_noise.txt", clocks),
-    }
+    # the model's files hold WINDOWS records one after the other, and the first stands beside the transistor's
+    quiet = read_codes(Path(model_folder) / "codes.txt", WINDOWS * clocks).reshape(WINDOWS, clocks)
+    noisy = read_codes(Path(model_folder) / "codes_noise.txt", WINDOWS * clocks).reshape(WINDOWS, clocks)
+    records = {"transistor": read_codes(Path(transistor_folder) / "codes.txt", clocks), "model": quiet[0],
+               "model_noise": noisy[0]}
     found = {name: tone.figures(codes, fs, ftone, BAND) for name, codes in records.items()}
+    found["model_windows"] = [tone.figures(codes, fs, ftone, BAND)["sndr_db"] for codes in quiet]
+    found["model_noise_windows"] = [tone.figures(codes, fs, ftone, BAND)["sndr_db"] for codes in noisy]
     noise = max(found["model_noise"]["error_power"] - found["model"]["error_power"], 0.0)
     transistor = found["transistor"]
     found["transistor_noise"] = {"sndr_db": tone.sndr_with_noise(transistor["amplitude"], transistor["error_power"],
@@ -63,6 +66,11 @@ def table(found, fs, ftone, clocks, command):
         f"{'met' if abs(difference) <= AGREEMENT_DB else 'missed'}. With the model's row noise added to its in-band "
         f"error, the transistor loop gives {with_noise:.1f} dB (target: at least {ROW_DB:g} dB), "
         f"{'met' if with_noise >= ROW_DB else 'missed'}.",
+        "",
+        f"One record of {clocks} clocks is short for a figure of this size. Over the {WINDOWS} windows of {clocks} "
+        f"clocks that follow one another in the model's run, the model gives {min(found['model_windows']):.1f} to "
+        f"{max(found['model_windows']):.1f} dB without noise and {min(found['model_noise_windows']):.1f} to "
+        f"{max(found['model_noise_windows']):.1f} dB with the row noise. The first window is the one in the table.",
         "",
     ]
     return "\n".join(lines)

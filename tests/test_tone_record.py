@@ -3,6 +3,7 @@ import pytest
 
 from matcid import tone
 from matcid.tone_post import write_codes
+from matcid.tone_model import WINDOWS
 from matcid.tone_record import compare, main
 
 TS = 6.25e-9
@@ -10,10 +11,10 @@ FTONE = 7 / (2048 * TS)
 CLOCKS = 2048
 
 
-def quantised(amplitude, dither=0.0, seed=1):
-    n = np.arange(CLOCKS)
-    values = amplitude * np.sin(2 * np.pi * FTONE * TS * n) + dither * np.random.default_rng(seed).standard_normal(CLOCKS)
-    return np.round(values).astype(int)
+def quantised(amplitude, dither=0.0, seed=1, windows=1):
+    n = np.arange(windows * CLOCKS)
+    noise = dither * np.random.default_rng(seed).standard_normal(n.size)
+    return np.round(amplitude * np.sin(2 * np.pi * FTONE * TS * n) + noise).astype(int)
 
 
 @pytest.fixture
@@ -23,8 +24,8 @@ def folders(tmp_path):
     model.mkdir()
     (transistor / "tone.par").write_text(f"ts = {TS}\nftone = {FTONE}\nclocks = {CLOCKS}\n")
     write_codes(transistor / "codes.txt", quantised(4.4, dither=0.3), "transistor")
-    write_codes(model / "codes.txt", quantised(4.4), "model")
-    write_codes(model / "codes_noise.txt", quantised(4.4, dither=2.0, seed=2), "model with noise")
+    write_codes(model / "codes.txt", quantised(4.4, windows=WINDOWS), "model")
+    write_codes(model / "codes_noise.txt", quantised(4.4, dither=2.0, seed=2, windows=WINDOWS), "model with noise")
     return transistor, model
 
 
@@ -33,6 +34,8 @@ def test_both_records_by_one_measure(folders):
     assert (fs, ftone, clocks) == (pytest.approx(160e6), pytest.approx(FTONE), CLOCKS)
     assert found["transistor"]["sndr_db"] == pytest.approx(tone.figures(quantised(4.4, 0.3), fs, FTONE)["sndr_db"])
     assert found["model"]["sndr_db"] == pytest.approx(tone.figures(quantised(4.4), fs, FTONE)["sndr_db"])
+    assert len(found["model_windows"]) == WINDOWS
+    assert found["model_windows"][0] == pytest.approx(found["model"]["sndr_db"])
 
     # the model's noise lowers the transistor figure, and by the power the model's noise adds
     noise = found["model_noise"]["error_power"] - found["model"]["error_power"]
@@ -54,6 +57,6 @@ def test_missing_or_short_record_fails(folders, capsys):
     transistor, model = folders
     (model / "codes_noise.txt").unlink()
     assert main([str(transistor), str(model)]) == 1
-    write_codes(model / "codes_noise.txt", quantised(4.4)[:100], "short")
+    write_codes(model / "codes_noise.txt", quantised(4.4, windows=WINDOWS)[:-1], "short")
     assert main([str(transistor), str(model)]) == 1
-    assert "holds 100 codes" in capsys.readouterr().err
+    assert f"holds {WINDOWS * CLOCKS - 1} codes" in capsys.readouterr().err
