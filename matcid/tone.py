@@ -1,11 +1,14 @@
 """In-band SNDR and harmonics of a tone record of any length, by a least-squares sine fit and the residual's FFT.
 
-The tone need not fall on a bin, so the same figures serve a 1024-clock and a 2048-clock record of one tone.
+The tone need not fall on a bin, so the same figures serve a 1024-clock and a 2048-clock record of one tone. As in
+matcid.sndr, the DC bins and the bins next to the tone are left out of the error: over a short record they hold the
+slow wander of the loop, which a long record puts below its first bins.
 """
 
 import numpy as np
 
 from matcid import MeasureError
+from matcid.sndr import DC_BINS, SIGNAL_HALF_WIDTH
 
 MIN_POINTS = 256
 MIN_PERIODS = 2
@@ -37,12 +40,18 @@ def fit(codes, fs, freq, harmonics=1):
     return amplitudes, basis @ weights
 
 
-def band_power(residual, fs, band):
-    """Power of a record between the first bin and band, from its Hann-windowed FFT."""
+def kept_bins(points, fs, freq, band):
+    """Bins of the band that count as error: not DC and not within the tone's own bins."""
+    bins = np.arange(int(np.floor(band / fs * points)) + 1)
+    tone_bin = freq / fs * points
+    return bins[(bins >= DC_BINS) & (np.abs(bins - tone_bin) > SIGNAL_HALF_WIDTH)]
+
+
+def band_power(residual, bins):
+    """Power of a record in the given bins of its Hann-windowed FFT."""
     window = np.hanning(len(residual))
     spectrum = np.abs(np.fft.rfft(residual * window)) ** 2
-    last = int(np.floor(band / fs * len(residual)))
-    return 2 * spectrum[1 : last + 1].sum() / (len(residual) * np.sum(window ** 2))
+    return 2 * spectrum[bins].sum() / (len(residual) * np.sum(window ** 2))
 
 
 def figures(codes, fs, freq, band=2e6):
@@ -51,7 +60,10 @@ def figures(codes, fs, freq, band=2e6):
     (amplitude,), fitted = fit(codes, fs, freq)
     if not amplitude > 0:
         raise MeasureError("no tone in the record")
-    error = band_power(codes - fitted, fs, band)
+    bins = kept_bins(codes.size, fs, freq, band)
+    if bins.size == 0:
+        raise MeasureError("the band keeps no bin beside the tone and DC")
+    error = band_power(codes - fitted, bins)
     if not error > 0:
         raise MeasureError("no error in the band, the record is not a modulator output")
     harmonic, _ = fit(codes, fs, freq, harmonics=3)

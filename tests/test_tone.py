@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from matcid import MeasureError
-from matcid.tone import band_power, figures, sndr_with_noise, spectrum_db
+from matcid.sndr import sndr
+from matcid.tone import band_power, figures, kept_bins, sndr_with_noise, spectrum_db
 
 FS = 160e6
 TONE = 546.875e3
@@ -18,8 +19,10 @@ def record(points, amplitude=2.0, freq=TONE, phase=0.4, harmonics=(), sigma=0.0,
 
 def test_white_noise_by_hand():
     points, sigma = 16384, 0.01
-    last = int(2e6 / FS * points)
-    expected = 10 * np.log10(2.0 ** 2 / 2 / (sigma ** 2 * 2 * last / points))
+    # bins 3 to 204 less the tone's seven around bin 56
+    kept = int(2e6 / FS * points) + 1 - 3 - 7
+    assert kept_bins(points, FS, TONE, 2e6).size == kept
+    expected = 10 * np.log10(2.0 ** 2 / 2 / (sigma ** 2 * 2 * kept / points))
     assert figures(record(points, sigma=sigma), FS, TONE)["sndr_db"] == pytest.approx(expected, abs=0.5)
     assert figures(record(points, amplitude=4.0, sigma=sigma), FS, TONE)["sndr_db"] == pytest.approx(expected + 6.02,
                                                                                                     abs=0.5)
@@ -49,8 +52,20 @@ def test_error_outside_the_band_does_not_count():
 def test_band_power_of_a_known_tone():
     # a sine of amplitude a inside the band carries a^2 / 2
     n = np.arange(4096)
-    assert band_power(0.1 * np.sin(2 * np.pi * 1e6 / FS * n), FS, 2e6) == pytest.approx(0.005, rel=0.01)
-    assert band_power(0.1 * np.sin(2 * np.pi * 30e6 / FS * n), FS, 2e6) < 1e-9
+    bins = kept_bins(4096, FS, TONE, 2e6)
+    assert band_power(0.1 * np.sin(2 * np.pi * 1e6 / FS * n), bins) == pytest.approx(0.005, rel=0.01)
+    assert band_power(0.1 * np.sin(2 * np.pi * 30e6 / FS * n), bins) < 1e-9
+
+
+def test_dc_and_tone_bins_are_left_out():
+    assert list(kept_bins(2048, FS, TONE, 2e6)) == [3] + list(range(11, 26))
+    # bin 3.5 of 1024 clocks keeps bins 7 to 12
+    assert list(kept_bins(1024, FS, TONE, 2e6)) == list(range(7, 13))
+
+
+def test_same_figure_as_the_row_measure_on_a_coherent_record():
+    record_ = record(2048, phase=0.0, sigma=0.003) - 0.3
+    assert figures(record_, FS, TONE)["sndr_db"] == pytest.approx(sndr(record_, FS, tone_bin=7, points=2048), abs=0.3)
 
 
 def test_added_noise():

@@ -5,8 +5,8 @@ from matcid import MeasureError, tone
 from matcid.tone_post import main, measure, read_codes
 from test_loop_post import CCO_PERIOD, TS, VDDD, clock, logic, pfd
 
-LEAD, CLOCKS = 16, 300
-FTONE = 14 / (2048 * TS)
+LEAD, CLOCKS = 16, 1024
+FTONE = 7 / (2048 * TS)
 
 
 def tone_codes():
@@ -61,7 +61,7 @@ def test_known_record(tmp_path):
 
 
 def test_slip_in_the_record_is_counted(tmp_path):
-    write_run(tmp_path, extra_ckp=[0.3e-9 + CCO_PERIOD * 100 + 0.5e-9])
+    write_run(tmp_path, extra_ckp=[0.3e-9 + CCO_PERIOD * 300 + 0.5e-9])
     assert measure(tmp_path)["slips"] == 1
 
 
