@@ -11,8 +11,8 @@ FULL_SCALE = 40e-6
 Codes = namedtuple("Codes", "clock_edges d")
 
 
-def sample_codes(time, clock, da, db, level, band, delay):
-    """Output code d = sum(db) - sum(da), sampled delay after every rising clock edge."""
+def sample_counts(time, clock, da, db, level, band, delay):
+    """Clock edges and the number of high da and db bits, sampled delay after every rising clock edge."""
     da, db = list(da), list(db)
     if not da or len(da) != len(db):
         raise MeasureError(f"need as many db bits as da bits, got {len(da)} and {len(db)}")
@@ -41,8 +41,13 @@ def sample_codes(time, clock, da, db, level, band, delay):
                 )
             total += sampled > level
         counts.append(total)
+    return edges, counts[0], counts[1]
 
-    return Codes(edges, counts[1] - counts[0])
+
+def sample_codes(time, clock, da, db, level, band, delay):
+    """Output code d = sum(db) - sum(da), sampled delay after every rising clock edge."""
+    edges, count_a, count_b = sample_counts(time, clock, da, db, level, band, delay)
+    return Codes(edges, count_b - count_a)
 
 
 def window(clock_edges, t_step, first, last):
