@@ -24,7 +24,7 @@ build/netlist/%.spice: xschem/%.sch
 	@test -s $@
 	@! grep -q 'IS MISSING' $@ || { rm -f $@; echo 'missing symbol in $<'; exit 1; }
 
-loop: netlist
+loop: netlist layout
 	signoff sim signoff/matcid.toml loop --corner typical --at step=0.9
 
 test: netlist
