@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from matcid import MeasureError, tone
+from matcid import MeasureError, report, tone
 from matcid.codes import sample_codes
 from matcid.loop_post import BITS, PFD_DELAY, SAMPLE_DELAY
 from matcid.slips import count_slips
@@ -60,18 +60,7 @@ def measure(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("tone_post: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        found = measure(folder)
-    except (MeasureError, OSError) as error:
-        print(f"tone_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("tone_post", lambda: measure(os.environ["SIGNOFF_DIR"]))
 
 
 if __name__ == "__main__":
