@@ -92,7 +92,7 @@ def cco_error(phase_difference, input_current, codes):
     """Fit of the pair's phase advance per clock to the input and the last two codes, referred to codes.
 
     phase_difference[k] is P less N at clock k, input_current[k] the mean input over clock k to k + 1 and codes[k]
-    the code sampled at clock k. Gives the fit's codes per cycle and the error in codes at the loop's input.
+    the code sampled at clock k. Gives the fit's coefficients and the error in codes at the loop's input.
     """
     phase_difference = np.asarray(phase_difference, dtype=float)
     count = phase_difference.size - 1
@@ -106,6 +106,22 @@ def cco_error(phase_difference, input_current, codes):
     if per_code == 0:
         raise MeasureError("the codes move the pair's phase not at all")
     return coefficients, np.concatenate([[0.0], residual / -per_code])
+
+
+def pulling(phase_difference, referred):
+    """Part of the referred error that follows the pair's phase difference, as one ring pulling the other does.
+
+    Fits the error of each clock to the sine and cosine of the phase difference and of its double over that clock;
+    gives the amplitude of the first harmonic in the error's own unit and the error that the fit leaves.
+    """
+    phase_difference = np.asarray(phase_difference, dtype=float)
+    referred = np.asarray(referred, dtype=float)
+    if referred.size != phase_difference.size - 1 or referred.size < 8:
+        raise MeasureError("need the phase at one more clock than the error, over at least eight clocks")
+    angle = np.pi * (phase_difference[:-1] + phase_difference[1:])
+    regressors = [np.sin(angle), np.cos(angle), np.sin(2 * angle), np.cos(2 * angle)]
+    coefficients, left = fit_residual(referred, regressors)
+    return float(np.hypot(coefficients[1], coefficients[2])), left
 
 
 def split(folder, loop_gain, band=2e6):
@@ -147,6 +163,7 @@ def split(folder, loop_gain, band=2e6):
     middle = 0.5 * (edges[:-1] + edges[1:]) - tstart
     current = 2 * amplitude * np.sin(2 * np.pi * ftone * middle)
     coefficients, cco_part = cco_error(difference, current, codes)
+    pulled, unpulled = pulling(difference, cco_part)
 
     signal = figures["amplitude"] ** 2 / 2
     level_db = lambda power: float(10 * np.log10(power / signal))
@@ -154,6 +171,8 @@ def split(folder, loop_gain, band=2e6):
         "sndr_db": figures["sndr_db"],
         "total_dbc": level_db(figures["error_power"]),
         "cco_path_dbc": level_db(tone.band_power(cco_part, bins)),
+        "cco_path_unpulled_dbc": level_db(tone.band_power(unpulled, bins)),
+        "cco_pulling_codes": pulled,
         "sro_path_dbc": level_db(tone.band_power(sro_part, bins)),
         "cco_hd2_dbc": float(20 * np.log10(tone.fit(cco_part, fs, ftone, 3)[0][1] / figures["amplitude"])),
         "cco_hd3_dbc": float(20 * np.log10(tone.fit(cco_part, fs, ftone, 3)[0][2] / figures["amplitude"])),

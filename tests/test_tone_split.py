@@ -3,7 +3,7 @@ import pytest
 
 from matcid import MeasureError
 from matcid.edges import Edges
-from matcid.tone_split import cco_error, high_time, shaped, sro_error
+from matcid.tone_split import cco_error, high_time, pulling, shaped, sro_error
 
 TS = 6.25e-9
 
@@ -84,3 +84,14 @@ def test_short_inputs_fail():
         cco_error(np.zeros(5), np.zeros(4), np.zeros(4))
     with pytest.raises(MeasureError):
         sro_error(np.zeros(3), pulses([1e-9], [1e-9]), np.arange(4) * TS)
+
+
+def test_pulling_is_found_in_the_error():
+    rng = np.random.default_rng(6)
+    difference = np.cumsum(rng.uniform(-0.3, 0.3, 500))
+    angle = np.pi * (difference[:-1] + difference[1:])
+    error = 0.01 * rng.standard_normal(499)
+    amplitude, left = pulling(difference, error + 0.05 * np.sin(angle + 0.4))
+    assert amplitude == pytest.approx(0.05, abs=0.003)
+    assert np.std(left) == pytest.approx(np.std(error), rel=0.05)
+    assert pulling(difference, error)[0] < 0.003
