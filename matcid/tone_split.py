@@ -6,7 +6,7 @@ what a least-squares fit leaves is an error at the loop's input, which reaches t
 advance by its low rate plus its span times the time its PFD output was high, shifted by its switching delay; what
 that fit leaves is an error after the first integrator, which reaches the output through (1 - z^-1) / (1 - (1 - g)
 z^-1). The SRO part holds the loop's own quantisation noise too, which only the continuous ring phase would
-separate.
+separate, and the two parts are not independent, so they do not add up to the record's error.
 """
 
 import argparse
@@ -91,8 +91,9 @@ def shaped(error, loop_gain):
 def cco_error(phase_difference, input_current, codes):
     """Fit of the pair's phase advance per clock to the input and the last two codes, referred to codes.
 
-    phase_difference[k] is P less N at clock k, input_current[k] the mean input over clock k to k + 1 and codes[k]
-    the code sampled at clock k. Gives the fit's coefficients and the error in codes at the loop's input.
+    phase_difference[k] is P less N at clock edge k, input_current[k] the mean input from edge k to edge k + 1 and
+    codes[k] the code sampled at edge k, which the DAC holds over most of that interval and the start of the next.
+    Gives the fit's coefficients and the error in codes at the loop's input.
     """
     phase_difference = np.asarray(phase_difference, dtype=float)
     count = phase_difference.size - 1
@@ -140,8 +141,8 @@ def split(folder, loop_gain, band=2e6):
         time, waves["v(clk)"], [waves[f"v(da{bit})"] for bit in range(BITS)],
         [waves[f"v(db{bit})"] for bit in range(BITS)], level, threshold_band, SAMPLE_DELAY * ts)
     first = int(np.searchsorted(clock_edges, tstart, side="left"))
-    if first < 1 or first + clocks + 1 > clock_edges.size:
-        raise MeasureError(f"the trace holds no clock before the tone or fewer than {clocks + 1} after it")
+    if first < 1 or first + clocks > clock_edges.size:
+        raise MeasureError(f"the trace holds no clock before the tone or fewer than {clocks} from it")
     window = slice(first, first + clocks)
     edges = clock_edges[first - 1 : first + clocks]
     codes = (count_b - count_a)[window]
@@ -162,8 +163,8 @@ def split(folder, loop_gain, band=2e6):
                   - cycle_phase(rising(time, waves["v(ckn)"], level, threshold_band), edges))
     middle = 0.5 * (edges[:-1] + edges[1:]) - tstart
     current = 2 * amplitude * np.sin(2 * np.pi * ftone * middle)
-    coefficients, cco_part = cco_error(difference, current, codes)
-    pulled, unpulled = pulling(difference, cco_part)
+    coefficients, cco_part = cco_error(difference, current, (count_b - count_a)[first - 1 : first + clocks - 1])
+    pulled, _ = pulling(difference, cco_part)
 
     signal = figures["amplitude"] ** 2 / 2
     level_db = lambda power: float(10 * np.log10(power / signal))
@@ -171,7 +172,6 @@ def split(folder, loop_gain, band=2e6):
         "sndr_db": figures["sndr_db"],
         "total_dbc": level_db(figures["error_power"]),
         "cco_path_dbc": level_db(tone.band_power(cco_part, bins)),
-        "cco_path_unpulled_dbc": level_db(tone.band_power(unpulled, bins)),
         "cco_pulling_codes": pulled,
         "sro_path_dbc": level_db(tone.band_power(sro_part, bins)),
         "cco_hd2_dbc": float(20 * np.log10(tone.fit(cco_part, fs, ftone, 3)[0][1] / figures["amplitude"])),
