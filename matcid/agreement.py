@@ -109,12 +109,13 @@ def _run():
         paths = [run.result() for run in runs]
         parameters.result()
 
-    params = model_params.load(params_path)
+    params = model_params.load(params_path, model_params.BLOCK_KEYS)
     per_cycle = model_params.codes_per_cycle(params)
     measured = [transistor_mean(path, vddd, params["delay_clk_dac"], per_cycle) for path in paths]
     transistor = [mean for mean, _ in measured]
     iu = float(np.mean([current for _, current in measured]))
-    model = model_means(Model(params, folder / "model", build()))
+    # the dc means run without the sro's per-clock state error, which this bench does not simulate
+    model = model_means(Model(params, folder / "model", build(), sro_error=False))
 
     figures = {"dc_error_pct": worst_error_pct(transistor, model, iu), "iu_ua": iu * 1e6,
                "codes_per_cycle": per_cycle}

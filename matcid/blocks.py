@@ -57,20 +57,24 @@ STEP_EDGE = 0.2e-9
 ZERO_REPEAT_TOLERANCE = 0.01
 SOURCE_TOLERANCE = 0.1e-6
 
-# sw duty segments of one sro: duty, length, measuring window at its end, all whole pulse periods. Duty 0 comes
-# twice and the two must agree; the steps from 0 to 1 and back give the switching delay.
-SRO_SEGMENTS = (
-    (0.0, 150e-9, 130e-9),
-    (1.0, 70e-9, 60e-9),
-    (0.0, 140e-9, 130e-9),
-    (0.25, 90e-9, 80e-9),
-    (0.5, 70e-9, 60e-9),
-    (0.75, 60e-9, 50e-9),
+# duty schedule of the sro pair at the pfd rate: duty of sro a, duty of sro b, segment length and the measuring
+# window at its end, in pfd periods. Each period's pulses end together, as the pfd's reset ends them. The first
+# segment settles the pair, the step into the second gives the switching delays (a rises, b falls), and then each
+# sro visits seven inner duties.
+SRO_SCHEDULE = (
+    (0.0, 1.0, 14, 9),
+    (1.0, 0.0, 10, 9),
+    (0.04, 0.96, 7, 6),
+    (0.2, 0.8, 7, 6),
+    (0.35, 0.65, 7, 6),
+    (0.5, 0.5, 7, 6),
+    (0.65, 0.35, 7, 6),
+    (0.8, 0.2, 7, 6),
+    (0.96, 0.04, 7, 6),
 )
-SRO_TAIL = 10e-9
-SRO_DUTIES = (0.0, 0.25, 0.5, 0.75, 1.0)
+SRO_TAIL = 2e-9
+SRO_EDGE = 50e-12
 SRO_REPEAT_TOLERANCE = 0.005
-SWITCH_SETTLE = 2e-9
 DUTY_TOLERANCE = 0.01
 CLOCK_WINDOW = (10e-9, 45e-9)
 
@@ -105,9 +109,10 @@ RANGES = {
 
 # parameter file
 
-def format_params(params):
-    lines = [f"# block simulations of model/blocks at corner {params.get('corner')}, written by matcid.blocks"]
-    for key in model_params.KEYS:
+def format_params(params, keys=model_params.BLOCK_KEYS,
+                  title="block simulations of model/blocks at corner {corner}, written by matcid.blocks"):
+    lines = ["# " + title.format(corner=params.get("corner"))]
+    for key in keys:
         if key not in params:
             raise MeasureError(f"no value for {key}")
         value = params[key]
@@ -116,7 +121,7 @@ def format_params(params):
         else:
             # adding zero turns -0 into 0
             lines.append(f"{key} = " + " ".join(f"{number + 0.0:.6g}" for number in np.atleast_1d(value)))
-    unknown = sorted(set(params) - set(model_params.KEYS))
+    unknown = sorted(set(params) - set(keys))
     if unknown:
         raise MeasureError(f"unknown keys {', '.join(unknown)}")
     return "\n".join(lines) + "\n"
@@ -129,14 +134,14 @@ def check_ranges(params, ranges=RANGES):
             raise MeasureError(f"{key} = {' '.join(f'{v:.4g}' for v in values)} lies outside {low:g} to {high:g}")
 
 
-def write_param_file(path, params):
-    text = format_params(params)
-    check_ranges(model_params.parse(text, str(path)))
+def write_param_file(path, params, keys=model_params.BLOCK_KEYS, **title):
+    text = format_params(params, keys, **title)
+    check_ranges(model_params.parse(text, str(path), keys))
     Path(path).write_text(text)
 
 
-def read_param_file(path):
-    return model_params.load(path)
+def read_param_file(path, keys=model_params.BLOCK_KEYS):
+    return model_params.load(path, keys)
 
 
 # stimuli
@@ -176,30 +181,34 @@ def select_pwl(begin, end, edge=40e-12):
     return f"0 0 {begin:.6g} 0 {begin + edge:.6g} {{vddd}} {end:.6g} {{vddd}} {end + edge:.6g} 0"
 
 
-def drive_pwl(segments, period=PULSE_PERIOD, edge=50e-12):
-    """PWL text of the inverting driver's input: low for duty times each period, each edge centred on its instant."""
-    changes, start = [], 0.0
-    for duty, length, window in segments:
-        count = round(length / period)
-        if max(abs(count * period - length), abs(round(window / period) * period - window)) > 1e-15:
-            raise MeasureError("sro segments and windows must be whole pulse periods")
-        for k in range(count):
-            begin = start + k * period
-            if duty >= 1:
-                changes.append((begin, "0"))
-            elif duty > 0:
-                changes += [(begin, "0"), (begin + duty * period, "{vddd}")]
-            else:
-                changes.append((begin, "{vddd}"))
-        start += length
-    level = changes[0][1]
-    points = [(0.0, level)]
-    for moment, new in changes[1:]:
-        if new != level:
-            points += [(moment - edge / 2, level), (moment + edge / 2, new)]
-            level = new
-    points.append((start, level))
-    return " ".join(f"{moment:.6g} {value}" for moment, value in points)
+def sro_drives(schedule, period, edge=SRO_EDGE):
+    """PWL texts of the two pfd output stages' inputs, low while sw is high. In every period the pulses of both
+    sros end at the period's end, each starting duty periods earlier; each edge is centred on its instant."""
+    if period <= 0:
+        raise MeasureError("the pulse period must be positive")
+    texts = []
+    for side in range(2):
+        changes, start = [], 0.0
+        for segment in schedule:
+            duty, count = segment[side], segment[2]
+            if not 0 <= duty <= 1 or not 0 < segment[3] <= count:
+                raise MeasureError(f"sro segment {segment} has no valid duty or window")
+            for k in range(count):
+                begin = start + k * period
+                if 0 < duty < 1:
+                    changes += [(begin, "{vddd}"), (begin + (1 - duty) * period, "0")]
+                else:
+                    changes.append((begin, "0" if duty else "{vddd}"))
+            start += count * period
+        level = changes[0][1]
+        points = [(0.0, level)]
+        for moment, new in changes[1:]:
+            if new != level:
+                points += [(moment - edge / 2, level), (moment + edge / 2, new)]
+                level = new
+        points.append((start, level))
+        texts.append(" ".join(f"{moment:.6g} {value}" for moment, value in points))
+    return texts[0], texts[1]
 
 
 # measurements
@@ -290,105 +299,152 @@ def ring_phase_at(time, taps, level, instants):
     return np.interp(instants, crossings, np.arange(crossings.size) / 10.0)
 
 
-def sro_mean_frequency(time, taps, level, start, stop):
-    """Mean rate of a ring in start..stop: one slope fitted to every crossing sequence (a tap's rising or falling
-    crossings), each with its own offset, so that unequal stage delays and the ripple of the sw pulses average out."""
-    products, squares, used = 0.0, 0.0, 0
-    for values in taps:
+def ring_states(time, taps, level):
+    """Crossing times of a five-stage ring's taps in time order, one state each.
+
+    Each crossing must come from the tap after the previous one in the ring's own direction and in the other sense,
+    so a missed, doubled or misordered crossing is refused rather than counted as a state."""
+    times, taps_found, senses = [], [], []
+    for index, values in enumerate(taps):
         edges = find_edges(time, values, level, 0.1 * level)
-        for crossings in (edges.rising, edges.falling):
-            inside = crossings[(crossings >= start) & (crossings <= stop)]
-            if inside.size < 2:
-                continue
-            centred = inside - inside.mean()
-            cycles = np.arange(inside.size) - (inside.size - 1) / 2
-            products += np.sum(centred * cycles)
-            squares += np.sum(centred ** 2)
-            used += 1
-    if used < 5:
-        raise MeasureError(f"only {used} crossing sequences have two crossings in {start:g}..{stop:g} s")
-    return float(products / squares)
+        for sense, crossings in ((1, edges.rising), (-1, edges.falling)):
+            times += list(crossings)
+            taps_found += [index] * crossings.size
+            senses += [sense] * crossings.size
+    order = np.argsort(times, kind="stable")
+    times = np.asarray(times, dtype=float)[order]
+    taps_found = np.asarray(taps_found)[order]
+    senses = np.asarray(senses)[order]
+    if times.size < 3:
+        raise MeasureError(f"the ring crossed its taps {times.size} times")
+    steps = np.mod(np.diff(taps_found), 5)
+    if steps[0] not in (1, 4) or np.any(steps != steps[0]) or np.any(senses[1:] == senses[:-1]):
+        where = times[1:][(steps != steps[0]) | (senses[1:] == senses[:-1])]
+        raise MeasureError(f"the ring's taps cross out of order near {where[0] if where.size else times[0]:.4g} s")
+    return times
 
 
-def pulse_duty(time, values, level, start, stop):
-    """Share of start..stop for which the signal is below level, from the interpolated crossings."""
+def high_intervals(time, values, level):
+    """Start and end of each high interval of a logic signal; an interval open at either end runs to infinity."""
     edges = find_edges(time, values, level, 0.1 * level)
-    falls = edges.falling[(edges.falling >= start) & (edges.falling <= stop)]
-    rises = edges.rising[(edges.rising > falls[0])] if falls.size else np.empty(0)
-    count = min(falls.size, rises.size)
-    if count < 2:
-        raise MeasureError("fewer than two low pulses in the window")
-    falls, rises = falls[:count], rises[:count]
-    return float(np.mean(rises - falls) / np.median(np.diff(falls)))
+    rises, falls = list(edges.rising), list(edges.falling)
+    if edges.initial_high:
+        rises.insert(0, -np.inf)
+    if len(falls) < len(rises):
+        falls.append(np.inf)
+    rises, falls = np.asarray(rises, dtype=float), np.asarray(falls, dtype=float)
+    if rises.size != falls.size or np.any(falls <= rises) or np.any(rises[1:] <= falls[:-1]):
+        raise MeasureError("the logic signal's edges do not alternate")
+    return rises, falls
 
 
-def segment_windows(segments):
-    """(duty, segment start, window start, segment end) of each sro segment."""
+def high_time(rises, falls, start, instants):
+    """Time spent high between start and each instant."""
+    instants = np.atleast_1d(np.asarray(instants, dtype=float))
+    begin = np.maximum(rises[None, :], start)
+    end = np.minimum(falls[None, :], instants[:, None])
+    return np.sum(np.clip(end - begin, 0.0, None), axis=1)
+
+
+def two_rate_states(instants, rises, falls, start, f_low, f_high, rise_delay, fall_delay=None):
+    """States advanced since start by an ideal two-rate sro, which runs at f_high from rise_delay after each rise of
+    sw to fall_delay after the fall that follows (fall_delay defaults to rise_delay)."""
+    instants = np.asarray(instants, dtype=float)
+    fall_delay = rise_delay if fall_delay is None else fall_delay
+    high = high_time(rises + rise_delay, falls + fall_delay, start, instants)
+    return 10.0 * (f_low * (instants - start) + (f_high - f_low) * high)
+
+
+def state_rate(crossings, reference, start, stop):
+    """Slope in states per second of a ring's states less a reference, fitted over its crossings in start..stop."""
+    inside = (crossings >= start) & (crossings <= stop)
+    if np.count_nonzero(inside) < 4:
+        raise MeasureError(f"{np.count_nonzero(inside)} ring crossings in {start:g}..{stop:g} s, at least 4 needed")
+    excess = np.flatnonzero(inside) - reference[inside]
+    return float(np.polyfit(crossings[inside], excess, 1)[0])
+
+
+def line_at(crossings, start, stop, instant):
+    """Ring state at instant from the line through its crossings in start..stop."""
+    inside = (crossings >= start) & (crossings <= stop)
+    if np.count_nonzero(inside) < 4:
+        raise MeasureError(f"{np.count_nonzero(inside)} ring crossings in {start:g}..{stop:g} s, at least 4 needed")
+    slope, offset = np.polyfit(crossings[inside] - instant, np.flatnonzero(inside), 1)
+    return float(offset), float(slope)
+
+
+def schedule_windows(schedule, period):
+    """(segment start, window start, segment end) of each segment of an sro schedule."""
     rows, start = [], 0.0
-    for duty, length, window in segments:
-        if not 0 < window <= length:
-            raise MeasureError(f"a window of {window:g} s does not fit a segment of {length:g} s")
-        rows.append((duty, start, start + length - window, start + length))
-        start += length
+    for segment in schedule:
+        end = start + segment[2] * period
+        rows.append((start, end - segment[3] * period, end))
+        start = end
     return rows
 
 
-def rate_step_delay(time, taps, level, instant, rate_before, rate_after, settle=SWITCH_SETTLE):
-    """Delay after instant at which a ring changes rate, from one crossing before and one after on each sequence.
+def sro_tables(waves, vdd, vddd, period, schedule=SRO_SCHEDULE):
+    """Mean frequency against sw duty of sros a and b, their switching delays and the checks of the schedule.
 
-    Each tap's rising (and falling) crossings are one period apart, so between the last one before instant and the
-    first one after instant + settle the ring advanced a whole number of cycles at the two known rates."""
-    if rate_before == rate_after:
-        raise MeasureError("the rates before and after the step are equal")
-    delays = []
-    for values in taps:
-        edges = find_edges(time, values, level, 0.1 * level)
-        for crossings in (edges.rising, edges.falling):
-            before = crossings[crossings < instant]
-            after = crossings[crossings > instant + settle]
-            if not before.size or not after.size:
-                raise MeasureError("a tap has no crossing on one side of the rate step")
-            cycles = np.flatnonzero(crossings == after[0])[0] - np.flatnonzero(crossings == before[-1])[0]
-            delays.append((cycles - rate_before * (instant - before[-1]) - rate_after * (after[0] - instant))
-                          / (rate_before - rate_after))
-    return float(np.mean(delays))
+    The static segments give fL and fH from the slope of the ring's states. An inner duty's mean frequency is that of
+    an ideal two-rate sro on the measured sw plus the slope of the ring's states less the ideal's, which leaves out
+    the ripple of the pulses and so needs no whole ring periods."""
+    if [segment[:2] for segment in schedule[:2]] != [(0.0, 1.0), (1.0, 0.0)]:
+        raise MeasureError("the sro schedule must begin with duties 0 and 1, then 1 and 0")
+    rows = schedule_windows(schedule, period)
+    step = rows[1][0]
+    figures, tables, found = {}, {}, {}
+    for side, sw_name in (("a", "up"), ("b", "dn")):
+        crossings = ring_states(waves.time, [waves[f"ph{side}{k}"] for k in range(5)], vdd / 2)
+        rises, falls = high_intervals(waves.time, waves[sw_name], vddd / 2)
+        first, second = (line_at(crossings, begin, end, begin)[1] for _, begin, end in rows[:2])
+        found[side] = {"crossings": crossings, "rises": rises, "falls": falls, "first": first, "second": second}
+
+        # the step from the first segment into the second, from the lines before and after it
+        near = rises if side == "a" else falls
+        instant = near[(near > step - 0.5 * period) & (near < step + 0.5 * period)]
+        if instant.size != 1:
+            raise MeasureError(f"sw of sro {side} does not switch once at the rate step")
+        before = line_at(crossings, rows[0][1], rows[0][2], instant[0])
+        after = line_at(crossings, rows[1][1], rows[1][2], instant[0])
+        delay = (after[0] - before[0]) / (before[1] - after[1])
+        figures[f"sro_delay_{'rise' if side == 'a' else 'fall'}_s"] = delay
+
+    # a settled pair gives each sro the other's rate at the same duty
+    for name, a_rate, b_rate in (("low", found["a"]["first"], found["b"]["second"]),
+                                 ("high", found["a"]["second"], found["b"]["first"])):
+        figures[f"sro_a_{name}_hz"], figures[f"sro_b_{name}_hz"] = a_rate / 10, b_rate / 10
+        if abs(a_rate / b_rate - 1) > SRO_REPEAT_TOLERANCE:
+            raise MeasureError(f"sro a and b run at {a_rate / 10:.5g} and {b_rate / 10:.5g} Hz at the same static duty")
+    delays = figures["sro_delay_rise_s"], figures["sro_delay_fall_s"]
+
+    for side, column in (("a", 0), ("b", 1)):
+        data = found[side]
+        f_low, f_high = (data["first"], data["second"]) if side == "a" else (data["second"], data["first"])
+        f_low, f_high = f_low / 10, f_high / 10
+        duties, freqs = [0.0, 1.0], [f_low, f_high]
+        for segment, (_, begin, end) in zip(schedule[2:], rows[2:]):
+            programmed = segment[column]
+            duty = float(high_time(data["rises"], data["falls"], begin, end)[0] / (end - begin))
+            if abs(duty - programmed) > DUTY_TOLERANCE:
+                raise MeasureError(f"sw of sro {side} is high {duty:.4f} of the time where {programmed} is programmed")
+            reference = two_rate_states(data["crossings"], data["rises"], data["falls"], begin, f_low, f_high, *delays)
+            ideal = two_rate_states([end], data["rises"], data["falls"], begin, f_low, f_high, *delays)[0]
+            rate = ideal / (end - begin) + state_rate(data["crossings"], reference, begin, end)
+            duties.append(duty)
+            freqs.append(rate / 10)
+            figures[f"sro_{side}_duty_{round(100 * programmed)}"] = duty
+        order = np.argsort(duties)
+        duty, freq = np.asarray(duties)[order], np.asarray(freqs)[order]
+        check_rising(f"sro {side} frequency against duty", duty, freq)
+        tables[side] = (duty, freq)
+        figures[f"sro_{side}_nonlinearity_pct"] = 100 * float(np.max(np.abs(end_point_departure(duty, freq))))
+    return tables, figures
 
 
-def sro_figures(waves, vdd, vddd, segments=SRO_SEGMENTS):
-    """Mean frequency at each duty, the sw duty check and the switching delays of one sro."""
-    taps = [waves[f"ph{k}"] for k in range(5)]
-    level = vdd / 2
-    rows = segment_windows(segments)
-    measured = [(duty, sro_mean_frequency(waves.time, taps, level, begin, end)) for duty, _, begin, end in rows]
-    lows = [freq for duty, freq in measured if duty == 0]
-    if len(lows) != 2 or abs(lows[1] / lows[0] - 1) > SRO_REPEAT_TOLERANCE:
-        raise MeasureError(f"the two duty-0 segments give {' and '.join(f'{f:.5g}' for f in lows)} Hz")
-    figures = {"sro_low_first_hz": lows[0], "sro_low_again_hz": lows[1]}
-    by_duty = {duty: freq for duty, freq in measured[1:]}
-    if sorted(by_duty) != sorted(SRO_DUTIES):
-        raise MeasureError("the sro segments do not cover every duty of the table")
-    freq = np.array([by_duty[duty] for duty in SRO_DUTIES])
-    check_rising("sro frequency against duty", np.array(SRO_DUTIES), freq)
-
-    for duty, _, begin, end in rows:
-        if 0 < duty < 1:
-            high = 1 - pulse_duty(waves.time, waves["sw"], vddd / 2, begin, end)
-            figures[f"sro_sw_duty_{round(100 * duty)}"] = high
-            if abs(high - duty) > DUTY_TOLERANCE:
-                raise MeasureError(f"sw is high {high:.4f} of the time where {duty} is programmed")
-
-    # rate steps at the start of the duty-1 segment and of the duty-0 segment after it
-    rise_at, fall_at = rows[1][1], rows[2][1]
-    if not (rows[0][0] == 0 and rows[1][0] == 1 and rows[2][0] == 0):
-        raise MeasureError("the sro segments must begin with duties 0, 1, 0")
-    edges = find_edges(waves.time, waves["sw"], vddd / 2, 0.1 * vddd / 2)
-    sw_rise = edges.rising[(edges.rising > rise_at - 1e-9) & (edges.rising < rise_at + 1e-9)]
-    sw_fall = edges.falling[(edges.falling > fall_at - 1e-9) & (edges.falling < fall_at + 1e-9)]
-    if sw_rise.size != 1 or sw_fall.size != 1:
-        raise MeasureError("sw does not switch once at each rate step")
-    figures["sro_delay_rise_s"] = rate_step_delay(waves.time, taps, level, sw_rise[0], lows[0], by_duty[1.0])
-    figures["sro_delay_fall_s"] = rate_step_delay(waves.time, taps, level, sw_fall[0], by_duty[1.0], lows[1])
-    return freq, figures
+def end_point_departure(duty, freq):
+    """Departure of a frequency table from the line through its ends, as a share of the span."""
+    return (freq - freq[0] - (freq[-1] - freq[0]) * (duty - duty[0]) / (duty[-1] - duty[0])) / (freq[-1] - freq[0])
 
 
 def pair_phase_difference(waves, grid):
@@ -706,11 +762,10 @@ def simulate(folder):
     begin, end = flip_segment(CCO_STEPS)
     cco = {"$STAIR_P": staircase(CCO_STEPS), "$STAIR_N": staircase(CCO_STEPS, sign=-1.0),
            "$STOP": f"{sum(step[1] for step in CCO_STEPS):.6g}", "$MAXSTEP": "100p", "$SELECT": select_pwl(begin, end)}
-    sro = {"$DRIVE": drive_pwl(SRO_SEGMENTS), "$STOP": f"{sum(segment[1] for segment in SRO_SEGMENTS) + SRO_TAIL:.6g}"}
     process = start_deck(folder, "cco", cco | {"$RELTOL": CCO_RELTOL[0]})
     try:
         noise = {"$NOISE_FREQS": " ".join(f"{value:.6g}" for value in NOISE_FREQS)}
-        for name, replacements in (("sro", sro), ("clock", {}), ("pfd", {}), ("noise", noise)):
+        for name, replacements in (("clock", {}), ("pfd", {}), ("noise", noise)):
             run_decks(folder, [(name, replacements)])
     finally:
         try:
@@ -732,6 +787,20 @@ def simulate(folder):
             "$VRINGN": f"{mean_over(waves.time, waves['ringn'], start, stop):.6g}"}
     run_decks(folder, [("dc", held)])
 
+    # the sro pair is driven at the rings' own rate, so it waits for the cco deck
+    run_decks(folder, [("sro", sro_replacements(pfd_period(cco_tables(waves, CCO_STEPS)[1])))])
+
+
+def pfd_period(cco_figures):
+    """Period of the pfd's pulses at zero input: the rings' mean period at their repeated zero step."""
+    return 2.0 / (cco_figures["cco_p_zero_again_hz"] + cco_figures["cco_n_zero_again_hz"])
+
+
+def sro_replacements(period, schedule=SRO_SCHEDULE):
+    drive_a, drive_b = sro_drives(schedule, period)
+    stop = sum(segment[2] for segment in schedule) * period + SRO_TAIL
+    return {"$DRIVE_A": drive_a, "$DRIVE_B": drive_b, "$STOP": f"{stop:.6g}"}
+
 
 def measure(folder, corner, vdd, vddd, celsius, netlist):
     folder = Path(folder)
@@ -745,8 +814,10 @@ def measure(folder, corner, vdd, vddd, celsius, netlist):
     lag, step = dac_lag(cco, vddd)
     figures.update({"restore_s": restore, "pfd_s": pfd_delay, "dac_to_cco_s": lag, "dac_step_hz": step})
 
-    sro_freq, sro_figures_found = sro_figures(read_wrdata(folder / "sro_duty.dat"), vdd, vddd)
-    figures.update(sro_figures_found)
+    period = pfd_period(cco_figures)
+    sro, sro_found = sro_tables(read_wrdata(folder / "sro_duty.dat"), vdd, vddd, period)
+    figures.update(sro_found)
+    figures["pfd_period_s"] = period
     switch = (figures["sro_delay_rise_s"] + figures["sro_delay_fall_s"]) / 2
     figures["clk_to_da_s"] = clock_to_da(read_wrdata(folder / "clock.dat"), vddd)
     delay_cco_sro = restore + pfd_delay + switch
@@ -786,9 +857,8 @@ def measure(folder, corner, vdd, vddd, celsius, netlist):
         "input_current": INPUT_CURRENT, "input_gm": np.mean(gm, axis=0), "input_gain": np.mean(gain, axis=0),
         "cco_p_current": tables["p"][0], "cco_p_freq": tables["p"][1],
         "cco_n_current": tables["n"][0], "cco_n_freq": tables["n"][1],
-        "sro_a_duty": np.array(SRO_DUTIES), "sro_a_freq": sro_freq,
-        # sro b is the same cell with the same driver and load, so one run serves both
-        "sro_b_duty": np.array(SRO_DUTIES), "sro_b_freq": sro_freq,
+        "sro_a_duty": sro["a"][0], "sro_a_freq": sro["a"][1],
+        "sro_b_duty": sro["b"][0], "sro_b_freq": sro["b"][1],
         "dac_a": dac_a, "dac_b": dac_b,
         "delay_cco_sro": delay_cco_sro, "delay_clk_dac": delay_clk_dac,
         "pfd_reset": reset, "pfd_range": reach,
@@ -809,7 +879,7 @@ def write_params(folder, out_path, cache=ROOT / "build" / "blocks"):
     with open(store.with_suffix(".lock"), "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         if (store / "figures.json").exists():
-            params = model_params.load(store / "block.params")
+            params = model_params.load(store / "block.params", model_params.BLOCK_KEYS)
             figures = json.loads((store / "figures.json").read_text())
             print(f"block parameters reused from {store}", file=sys.stderr)
         else:

@@ -25,7 +25,7 @@ def _run():
     folder = Path(os.environ["SIGNOFF_DIR"])
     path = folder / f"{os.environ['SIGNOFF_CORNER']}.params"
     blocks.write_params(folder, path)
-    return figures(model_params.load(path))
+    return figures(model_params.load(path, model_params.BLOCK_KEYS))
 
 
 def main():

@@ -23,6 +23,7 @@ FULL_SCALE = 20e-6
 STEPS_PER_CLOCK = 64
 NOISE_PER_CLOCK = 8
 NOISE_SEED = 20161
+SRO_NOISE_SEED = 52411
 SETTLE = 512
 DC_LEVELS = (-0.9, -0.45, 0.0, 0.45, 0.9)
 DC_SKIP, DC_WINDOW = 32, 64
@@ -75,14 +76,15 @@ def noise_sequence(freq, density, rate, count, seed=NOISE_SEED):
 
 
 class Model:
-    def __init__(self, params, folder, binary, steps_per_clock=STEPS_PER_CLOCK):
+    def __init__(self, params, folder, binary, steps_per_clock=STEPS_PER_CLOCK, sro_error=True):
         self.params = params
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.binary = binary
         self.steps_per_clock = steps_per_clock
+        self.sro_error = sro_error
         self.flat = self.folder / "model.flat"
-        self.flat.write_text(model_params.flat_text(params))
+        self.flat.write_text(model_params.flat_text(params, sro_error))
         self.noise_files = {}
 
     def noise_file(self, name, density, clocks):
@@ -95,7 +97,16 @@ class Model:
             self.noise_files[(name, clocks)] = path
         return path
 
-    def run(self, name, clocks, kcco_scale=1.0, noise="tails", **settings):
+    def sro_noise_file(self, clocks):
+        """Seeded unit Gaussian draws for the sro state errors, one line a clock, sro a then sro b."""
+        path = self.folder / f"sro_noise_{clocks}.txt"
+        if path not in self.noise_files.values():
+            draws = np.random.default_rng(SRO_NOISE_SEED).standard_normal((clocks, 2))
+            path.write_text(f"{clocks}\n" + "\n".join(f"{a:.6f} {b:.6f}" for a, b in draws) + "\n")
+            self.noise_files[("sro", clocks)] = path
+        return path
+
+    def run(self, name, clocks, kcco_scale=1.0, noise="tails", edges=None, sro_error=None, **settings):
         if noise == "tails":
             density = self.params["noise_density"]
         elif noise == "ring":
@@ -108,6 +119,13 @@ class Model:
                      f"+out={output}", f"+clocks={clocks}", f"+steps={self.steps_per_clock}",
                      f"+kcco_scale={kcco_scale:.10g}"]
         arguments += [f"+{key}={value:.10g}" for key, value in settings.items()]
+        if edges:
+            arguments.append(f"+edges={edges}")
+        if sro_error is None:
+            sro_error = self.sro_error
+        elif sro_error and not self.sro_error:
+            raise MeasureError("the model's parameters carry no sro state error")
+        arguments += [f"+sro_error={int(sro_error)}", f"+sro_noise={self.sro_noise_file(clocks)}"]
         try:
             done = subprocess.run(arguments, capture_output=True, text=True, timeout=600)
         except subprocess.TimeoutExpired:
@@ -116,7 +134,11 @@ class Model:
         (self.folder / f"{name}.log").write_text(log)
         if done.returncode or "lost_edges =" not in log:
             raise MeasureError(f"model run {name} failed: {log.strip()[-300:]}")
-        return read_output(output, clocks)
+        result = read_output(output, clocks)
+        for line in log.splitlines():
+            if line.startswith("sro_added_std ="):
+                result["sro_added_std"] = np.array([float(word) for word in line.split("=")[1].split()])
+        return result
 
 
 def read_output(path, clocks):
@@ -169,6 +191,8 @@ def sndr_figures(model, loop_gain):
             figures["hd3_dbc"] = harmonic_dbc(codes, 3)
             figures["sqnr_linear_db"] = sqnr_db(amplitude, fs, loop_gain, delay)
             figures["widest_pfd_cycles"] = float(result["widest"][SETTLE:].max())
+            # the model's own sro error per clock beyond the two-rate sro: duty corrections, table and draws
+            figures["sro_model_error_rms"] = float(np.max(result["sro_added_std"]))
     figures["kcco_scale"] = scale
     return figures
 

@@ -4,19 +4,45 @@ import os
 import sys
 from pathlib import Path
 
-from matcid import blocks, model_params, report
-from matcid.model import Model, build, sndr_figures, step_figures
+from matcid import blocks, model_params, report, sro_error
+from matcid.model import SETTLE, Model, build, sndr_figures, step_figures, tone_settings
+from matcid.sndr import POINTS, sndr
 
 
 def _run():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    params_path = folder / f"{os.environ['SIGNOFF_CORNER']}.params"
-    blocks.write_params(folder, params_path)
-    params = model_params.load(params_path)
-    model = Model(params, folder / "model", build())
-    print("sndr_ring_db is an estimate: the ring phase-noise density is added to the input noise", file=sys.stderr)
+    corner = os.environ["SIGNOFF_CORNER"]
+    blocks_path = folder / f"{corner}.blocks"
+    params, block_figures = blocks.write_params(folder, blocks_path)
+    params = model_params.load(blocks_path, model_params.BLOCK_KEYS)
+    binary = build()
     gain = model_params.loop_gain(params)
+
+    # the model on the duty tables alone gives the pulse trains that the sro pair then runs on transistors
+    plain = Model(params, folder / "model_plain", binary, sro_error=False)
+    edges = plain.folder / "edges.txt"
+    clocks = SETTLE + POINTS
+    result = plain.run("sndr", clocks, 1.0, edges=edges, **tone_settings(params["fs"]))
+    switch = (block_figures["sro_delay_rise_s"] + block_figures["sro_delay_fall_s"]) / 2
+    delay, error, error_figures = sro_error.measure_pair(folder, params, switch, sro_error.read_edges(edges),
+                                                         result["target"], SETTLE, float(os.environ["SIGNOFF_VDD"]),
+                                                         float(os.environ["SIGNOFF_VDDD"]))
+
+    # the model's sros switch with the delay that the trains show rather than that of a single static step
+    params = params | error | {"delay_cco_sro": params["delay_cco_sro"] - switch + delay}
+    params_path = folder / f"{corner}.params"
+    blocks.write_param_file(params_path, params, model_params.KEYS,
+                            title="block simulations of model/blocks and the sro pair on the model's trains at "
+                                  "corner {corner}, written by matcid.model_bench")
+    params = model_params.load(params_path)
+
+    model = Model(params, folder / "model", binary)
+    print("sndr_ring_db is an estimate: the ring phase-noise density is added to the input noise", file=sys.stderr)
     figures = sndr_figures(model, gain)
+    without = model.run("sndr_without_sro_error", clocks, 1.0, sro_error=False, **tone_settings(params["fs"]))
+    figures["sndr_without_sro_error_db"] = sndr(without["d"][SETTLE:], params["fs"])
+    figures.update(error_figures)
+    figures["sro_nonlinearity_pct"] = sro_error.worst(block_figures, "sro_{side}_nonlinearity_pct")
 
     # slip count over 400 step instants at the corner's own g and delay
     steps = step_figures(model, gain)

@@ -16,23 +16,31 @@ TABLES = (
     ("noise_freq", "noise_density", "ring_noise_density"),
 )
 UNITS = ("dac_a", "dac_b")
-KEYS = ("corner",) + SCALARS + tuple(key for group in TABLES for key in group) + UNITS
+BLOCK_KEYS = ("corner",) + SCALARS + tuple(key for group in TABLES for key in group) + UNITS
+
+# sro state error under the loop's own pulse trains: the edges of the duty bands and of the phase bands, the mean
+# error of each cell (duty band by phase band, row by row), and the rms of what the table leaves, each in states per
+# clock
+SRO_ERROR_KEYS = ("sro_error_duty", "sro_error_phase", "sro_error_table", "sro_a_error_residual",
+                  "sro_b_error_residual")
+SRO_ERROR_SPANS = {"sro_error_duty": 1.0, "sro_error_phase": 2.0}
+KEYS = BLOCK_KEYS + SRO_ERROR_KEYS
 
 # smallest table sizes and the span each abscissa must cover
 COVERAGE = {
     "input_current": (7, 0.0, 24e-6),
     "cco_p_current": (9, -50e-6, 50e-6),
     "cco_n_current": (9, -50e-6, 50e-6),
-    "sro_a_duty": (5, 0.0, 1.0),
-    "sro_b_duty": (5, 0.0, 1.0),
+    "sro_a_duty": (9, 0.0, 1.0),
+    "sro_b_duty": (9, 0.0, 1.0),
     "noise_freq": (2, 10e3, 100e6),
 }
 STATES = 10
 UNITS_PER_SIDE = 5
 
 
-def parse(text, source="parameter file"):
-    """Keys and values of a parameter file; every key of KEYS must be present exactly once."""
+def parse(text, source="parameter file", keys=KEYS):
+    """Keys and values of a parameter file; every one of keys must be present exactly once."""
     found = {}
     for number, raw in enumerate(text.splitlines(), 1):
         line = raw.split("#", 1)[0].strip()
@@ -43,7 +51,7 @@ def parse(text, source="parameter file"):
         where = f"{source} line {number}"
         if not equals or not key or not words:
             raise MeasureError(f"{where}: expected 'key = value', got '{raw.strip()}'")
-        if key not in KEYS:
+        if key not in keys:
             raise MeasureError(f"{where}: unknown key '{key}'")
         if key in found:
             raise MeasureError(f"{where}: '{key}' is given twice")
@@ -60,15 +68,18 @@ def parse(text, source="parameter file"):
             raise MeasureError(f"{where}: '{key}' has a value that is not finite")
         found[key] = numbers
 
-    missing = [key for key in KEYS if key not in found]
+    missing = [key for key in keys if key not in found]
     if missing:
         raise MeasureError(f"{source}: missing {', '.join(missing)}")
-    return _check(found, source)
+    params = _check(found, source)
+    if "sro_error_table" in keys:
+        params.update(_check_sro_error(found, source))
+    return params
 
 
-def load(path):
+def load(path, keys=KEYS):
     with open(path) as handle:
-        return parse(handle.read(), str(path))
+        return parse(handle.read(), str(path), keys)
 
 
 def _check(found, source):
@@ -108,6 +119,25 @@ def _check(found, source):
     return params
 
 
+def _check_sro_error(found, source):
+    params = {}
+    for key, span in SRO_ERROR_SPANS.items():
+        edges = found[key]
+        if edges.size < 2 or np.any(np.diff(edges) <= 0) or edges[0] != 0 or edges[-1] != span:
+            raise MeasureError(f"{source}: {key} must rise strictly from 0 to {span:g}")
+        params[key] = edges
+    cells = (params["sro_error_duty"].size - 1) * (params["sro_error_phase"].size - 1)
+    table = found["sro_error_table"]
+    if table.size != cells or np.any(np.abs(table) >= 1):
+        raise MeasureError(f"{source}: sro_error_table must hold {cells} errors of less than one state")
+    params["sro_error_table"] = table
+    for key in ("sro_a_error_residual", "sro_b_error_residual"):
+        if found[key].size != 1 or not 0 <= found[key][0] < 1:
+            raise MeasureError(f"{source}: {key} must be one rms of 0 to 1 state")
+        params[key] = float(found[key][0])
+    return params
+
+
 def slope_at(x, y, at=0.0):
     """Slope of a table at one abscissa: a central difference at a table point, else the chord around it."""
     index = int(np.clip(np.searchsorted(x, at), 1, x.size - 1))
@@ -120,6 +150,12 @@ def sro_line(duty, freq):
     """Least-squares line of SRO frequency against UP duty, given as the frequencies at duty 0 and 1."""
     slope, offset = np.polyfit(duty, freq, 1)
     return offset, offset + slope
+
+
+def sro_ends(duty, freq):
+    """fL and fH at the ends of an SRO table and its excess over the line between them, Hz."""
+    low, high = float(freq[0]), float(freq[-1])
+    return low, high, freq - low - (high - low) * duty
 
 
 def kcco(params):
@@ -160,10 +196,23 @@ def transfer(params):
     return current, cumulative - np.interp(params["icm"], current, cumulative)
 
 
-def flat_text(params):
-    """The model's own input: each block is a name, a count and the values, in the order the model reads them."""
+NO_SRO_ERROR = {"sro_error_duty": np.array([0.0, 1.0]), "sro_error_phase": np.array([0.0, 2.0]),
+                "sro_error_table": np.array([0.0]), "sro_a_error_residual": 0.0, "sro_b_error_residual": 0.0}
+
+
+def flat_text(params, sro_error=True):
+    """The model's own input: each block is a name, a count and the values, in the order the model reads them.
+
+    Without sro_error the error table is a single cell of zero, for runs that carry no SRO state error."""
+    if sro_error:
+        missing = [key for key in SRO_ERROR_KEYS if key not in params]
+        if missing:
+            raise MeasureError(f"no sro state error in the parameters ({', '.join(missing)})")
+    else:
+        params = params | NO_SRO_ERROR
     current, node = transfer(params)
-    (a_low, a_high), (b_low, b_high) = sro_lines(params)
+    a_low, a_high, a_excess = sro_ends(params["sro_a_duty"], params["sro_a_freq"])
+    b_low, b_high, b_excess = sro_ends(params["sro_b_duty"], params["sro_b_freq"])
     blocks = [
         ("fs", [params["fs"]]), ("icm", [params["icm"]]), ("cpd", [params["cpd"]]),
         ("input_current", params["input_current"]), ("input_gm", params["input_gm"]),
@@ -171,6 +220,12 @@ def flat_text(params):
         ("cco_p_current", params["cco_p_current"]), ("cco_p_freq", params["cco_p_freq"]),
         ("cco_n_current", params["cco_n_current"]), ("cco_n_freq", params["cco_n_freq"]),
         ("sro_a_low", [a_low]), ("sro_a_high", [a_high]), ("sro_b_low", [b_low]), ("sro_b_high", [b_high]),
+        ("sro_a_duty", params["sro_a_duty"]), ("sro_a_excess", a_excess),
+        ("sro_b_duty", params["sro_b_duty"]), ("sro_b_excess", b_excess),
+        ("sro_error_duty", params["sro_error_duty"]), ("sro_error_phase", params["sro_error_phase"]),
+        ("sro_error_table", params["sro_error_table"]),
+        ("sro_a_error_residual", [params["sro_a_error_residual"]]),
+        ("sro_b_error_residual", [params["sro_b_error_residual"]]),
         ("dac_a", params["dac_a"]), ("dac_b", params["dac_b"]),
         ("delay_cco_sro", [params["delay_cco_sro"]]), ("delay_clk_dac", [params["delay_clk_dac"]]),
         ("pfd_reset", [params["pfd_reset"]]), ("pfd_range", [params["pfd_range"]]),

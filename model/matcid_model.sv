@@ -1,8 +1,8 @@
 module matcid_model;
 
   localparam int TABLE_POINTS = 1024;
-  localparam int TABLES = 4;
-  localparam int CCO_P = 0, CCO_N = 1, INPUT_GM = 2, INPUT_TRANSFER = 3;
+  localparam int TABLES = 6;
+  localparam int CCO_P = 0, CCO_N = 1, INPUT_GM = 2, INPUT_TRANSFER = 3, SRO_A = 4, SRO_B = 5;
   localparam int QUEUE = 64;
 
   // tables and scalars from the flat parameter file
@@ -21,6 +21,15 @@ module matcid_model;
   real noise [];
   int noise_samples;
 
+  // sro state error per clock: cells of duty band by phase band, and the rms left to seeded draws
+  localparam int ERROR_EDGES = 17;
+  real error_duty [0:ERROR_EDGES-1];
+  real error_phase [0:ERROR_EDGES-1];
+  real error_table [0:(ERROR_EDGES-1)*(ERROR_EDGES-1)-1];
+  int error_duties, error_phases;
+  real residual_a, residual_b;
+  real draw_a [], draw_b [];
+
   // run settings
   int clocks, steps_per_clock;
   real kcco_scale;
@@ -28,7 +37,8 @@ module matcid_model;
   int step_count, step_hold, step_settle;
   real step_level_ua;
   real phase_p, phase_n, state_a, state_b;
-  string parameter_file, noise_file, output_file;
+  string parameter_file, noise_file, output_file, edges_file, sro_noise_file;
+  int edges_fd, sro_error_on;
 
   // loop state
   real cascode_p, cascode_n;
@@ -46,6 +56,10 @@ module matcid_model;
   bit dn_value [0:QUEUE-1];
   int dn_head, dn_tail;
   bit sro_up, sro_dn;
+  real rise_a, fall_a, rise_b, fall_b;
+  real high_a, high_b, pulse_phase_a, pulse_phase_b, start_a, start_b;
+  bit pulsed_a, pulsed_b;
+  real added_a, added_b, added_sum_a, added_sum_b, added_square_a, added_square_b;
 
   real dac_time [0:QUEUE-1];
   real dac_p_next [0:QUEUE-1];
@@ -141,6 +155,21 @@ module matcid_model;
     read_scalar(fd, "sro_a_high", sro_a_high);
     read_scalar(fd, "sro_b_low", sro_b_low);
     read_scalar(fd, "sro_b_high", sro_b_high);
+    read_table(fd, SRO_A, "sro_a_duty", "sro_a_excess", used);
+    read_table(fd, SRO_B, "sro_b_duty", "sro_b_excess", used);
+    read_block(fd, "sro_error_duty", count);
+    if (count < 2 || count > ERROR_EDGES) fail("sro_error_duty must have 2 to 17 edges");
+    error_duties = count - 1;
+    for (int i = 0; i < count; i++) error_duty[i] = block[i];
+    read_block(fd, "sro_error_phase", count);
+    if (count < 2 || count > ERROR_EDGES) fail("sro_error_phase must have 2 to 17 edges");
+    error_phases = count - 1;
+    for (int i = 0; i < count; i++) error_phase[i] = block[i];
+    read_block(fd, "sro_error_table", count);
+    if (count != error_duties * error_phases) fail("sro_error_table does not fill its bands");
+    for (int i = 0; i < count; i++) error_table[i] = block[i];
+    read_scalar(fd, "sro_a_error_residual", residual_a);
+    read_scalar(fd, "sro_b_error_residual", residual_b);
     read_block(fd, "dac_a", count);
     if (count != 5) fail("dac_a must have five units");
     for (int i = 0; i < 5; i++) dac_a[i] = block[i];
@@ -170,6 +199,24 @@ module matcid_model;
     end
     $fclose(fd);
     if (noise_samples < $rtoi(clocks * ts * noise_rate) + 1) fail("noise sequence is shorter than the run");
+  endtask
+
+  task automatic read_sro_noise();
+    int fd, status, count;
+    real a, b;
+    fd = $fopen(sro_noise_file, "r");
+    if (fd == 0) fail({"cannot open ", sro_noise_file});
+    status = $fscanf(fd, "%d", count);
+    if (status != 1 || count < clocks) fail("sro noise file is shorter than the run");
+    draw_a = new[count];
+    draw_b = new[count];
+    for (int i = 0; i < count; i++) begin
+      status = $fscanf(fd, "%g %g", a, b);
+      if (status != 2) fail($sformatf("sro noise file ends after %0d lines", i));
+      draw_a[i] = a;
+      draw_b[i] = b;
+    end
+    $fclose(fd);
   endtask
 
   // input target Iin in A, without noise
@@ -289,25 +336,102 @@ module matcid_model;
     end
   endtask
 
+  function automatic real error_cell(input real duty, input real state);
+    int row, column;
+    real phase;
+    phase = state - $floor(state / error_phase[error_phases]) * error_phase[error_phases];
+    row = 0;
+    while (row < error_duties - 1 && duty >= error_duty[row + 1]) row = row + 1;
+    column = 0;
+    while (column < error_phases - 1 && phase >= error_phase[column + 1]) column = column + 1;
+    return error_table[row * error_phases + column];
+  endfunction
+
+  // each sro's state error over the clock that ends now: its cell of the table, at the clock's duty and at the
+  // ring's phase at its first pulse (or at the clock's start), plus the seeded residual
+  task automatic add_clock_errors(input int clock);
+    real error;
+    error = error_cell(high_a / ts, pulsed_a ? pulse_phase_a : start_a) + residual_a * draw_a[clock];
+    state_a = state_a + sro_error_on * error;
+    added_a = added_a + sro_error_on * error;
+    error = error_cell(high_b / ts, pulsed_b ? pulse_phase_b : start_b) + residual_b * draw_b[clock];
+    state_b = state_b + sro_error_on * error;
+    added_b = added_b + sro_error_on * error;
+    added_sum_a = added_sum_a + added_a;
+    added_square_a = added_square_a + added_a * added_a;
+    added_sum_b = added_sum_b + added_b;
+    added_square_b = added_square_b + added_b * added_b;
+    added_a = 0.0;
+    added_b = 0.0;
+    high_a = 0.0;
+    high_b = 0.0;
+    pulsed_a = 0;
+    pulsed_b = 0;
+    start_a = state_a;
+    start_b = state_b;
+  endtask
+
+  function automatic real spread(input real sum, input real square, input int count);
+    real variance;
+    variance = square / count - (sum / count) ** 2;
+    return (variance > 0.0) ? $sqrt(variance) : 0.0;
+  endfunction
+
+  // states that a pulse adds beyond the two-rate line: 10 excess(D) T, with T from the previous fall to this one
+  // and D the pulse's share of it, so that a train of duty D runs at the table's own frequency
+  function automatic real pulse_excess(input int id, input real rise, input real fall, input real previous_fall);
+    real period, duty;
+    if (previous_fall < 0.0 || rise < previous_fall) return 0.0;
+    period = fall - previous_fall;
+    duty = (fall - rise) / period;
+    return 10.0 * interp(id, duty) * period;
+  endfunction
+
   // sro states over [t0, t1], switching at the delayed pfd transitions
   task automatic advance_sros(input real t0, input real t1);
-    real t;
+    real t, excess;
     t = t0;
     while (up_head != up_tail && up_time[up_head] < t1) begin
       state_a = state_a + 10.0 * (sro_up ? sro_a_high : sro_a_low) * (up_time[up_head] - t);
+      if (sro_up) high_a = high_a + up_time[up_head] - t;
       t = up_time[up_head];
       sro_up = up_value[up_head];
+      if (edges_fd != 0) $fdisplay(edges_fd, "a %0d %.6f", sro_up, t * 1e9);
+      if (sro_up) begin
+        rise_a = t;
+        if (!pulsed_a) pulse_phase_a = state_a;
+        pulsed_a = 1;
+      end else begin
+        excess = pulse_excess(SRO_A, rise_a, t, fall_a);
+        state_a = state_a + excess;
+        added_a = added_a + excess;
+        fall_a = t;
+      end
       up_head = (up_head + 1) % QUEUE;
     end
     state_a = state_a + 10.0 * (sro_up ? sro_a_high : sro_a_low) * (t1 - t);
+    if (sro_up) high_a = high_a + t1 - t;
     t = t0;
     while (dn_head != dn_tail && dn_time[dn_head] < t1) begin
       state_b = state_b + 10.0 * (sro_dn ? sro_b_high : sro_b_low) * (dn_time[dn_head] - t);
+      if (sro_dn) high_b = high_b + dn_time[dn_head] - t;
       t = dn_time[dn_head];
       sro_dn = dn_value[dn_head];
+      if (edges_fd != 0) $fdisplay(edges_fd, "b %0d %.6f", sro_dn, t * 1e9);
+      if (sro_dn) begin
+        rise_b = t;
+        if (!pulsed_b) pulse_phase_b = state_b;
+        pulsed_b = 1;
+      end else begin
+        excess = pulse_excess(SRO_B, rise_b, t, fall_b);
+        state_b = state_b + excess;
+        added_b = added_b + excess;
+        fall_b = t;
+      end
       dn_head = (dn_head + 1) % QUEUE;
     end
     state_b = state_b + 10.0 * (sro_dn ? sro_b_high : sro_b_low) * (t1 - t);
+    if (sro_dn) high_b = high_b + t1 - t;
   endtask
 
   task automatic run();
@@ -329,6 +453,7 @@ module matcid_model;
     cascode_n = icm;
 
     for (int k = 0; k < clocks; k++) begin
+      if (k > 0) add_clock_errors(k - 1);
 
       // sample, xor and queue the dac
       new_a = toggles($rtoi(state_a));
@@ -408,11 +533,21 @@ module matcid_model;
     if (!$value$plusargs("phase_n=%g", phase_n)) phase_n = 0.0;
     if (!$value$plusargs("state_a=%g", state_a)) state_a = 2.6;
     if (!$value$plusargs("state_b=%g", state_b)) state_b = 7.1;
+    if (!$value$plusargs("sro_error=%d", sro_error_on)) fail("no +sro_error");
+    if (!$value$plusargs("sro_noise=%s", sro_noise_file)) fail("no +sro_noise file");
+    if (sro_error_on != 0 && sro_error_on != 1) fail("+sro_error must be 0 or 1");
     if (clocks < 1 || steps_per_clock < 4) fail("clocks and steps must be positive");
     if (step_count > 0 && clocks < step_settle + 2 * step_count * step_hold) fail("run is shorter than its steps");
 
     read_parameters();
     read_noise();
+    read_sro_noise();
+    edges_fd = 0;
+    if ($value$plusargs("edges=%s", edges_file)) begin
+      edges_fd = $fopen(edges_file, "w");
+      if (edges_fd == 0) fail({"cannot write ", edges_file});
+      $fdisplay(edges_fd, "# sro, sw after the switching delay, time in ns");
+    end
     centre_p = interp(CCO_P, 0.0);
     centre_n = interp(CCO_N, 0.0);
 
@@ -432,12 +567,29 @@ module matcid_model;
     dn = 0;
     sro_up = 0;
     sro_dn = 0;
+    rise_a = -1.0;
+    fall_a = -1.0;
+    rise_b = -1.0;
+    fall_b = -1.0;
+    high_a = 0.0;
+    high_b = 0.0;
+    pulsed_a = 0;
+    pulsed_b = 0;
+    start_a = state_a;
+    start_b = state_b;
+    added_a = 0.0;
+    added_b = 0.0;
+    added_sum_a = 0.0;
+    added_sum_b = 0.0;
+    added_square_a = 0.0;
+    added_square_b = 0.0;
     reset_fall = -1.0;
     blank_until = -1.0;
     up_head = 0; up_tail = 0; dn_head = 0; dn_tail = 0; dac_head = 0; dac_tail = 0;
     lost_total = 0;
 
     run();
+    if (edges_fd != 0) $fclose(edges_fd);
 
     fd = $fopen(output_file, "w");
     if (fd == 0) fail({"cannot write ", output_file});
@@ -450,6 +602,9 @@ module matcid_model;
     end
     $fclose(fd);
     $display("lost_edges = %0d", lost_total);
+    if (clocks > 2)
+      $display("sro_added_std = %.6f %.6f", spread(added_sum_a, added_square_a, clocks - 1),
+               spread(added_sum_b, added_square_b, clocks - 1));
     $finish;
   end
 

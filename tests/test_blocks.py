@@ -118,28 +118,6 @@ def test_cco_source_off_program():
         blocks.cco_tables(cco_waves(source_error=2e-6), STEPS)
 
 
-# sro
-
-def sro_phase(time, f_low, f_high, duty, period=5e-9):
-    high = np.mod(time, period) < duty * period
-    rate = np.where(high, f_high, f_low)
-    return np.concatenate([[0], np.cumsum(rate[1:] * np.diff(time))])
-
-
-def test_sro_mean_frequency_known():
-    time = np.arange(0, 300e-9, 2e-12)
-    for duty in (0.0, 0.3, 0.7):
-        taps = smooth_taps(time, sro_phase(time, 20e6, 60e6, duty), 1.2)
-        mean = blocks.sro_mean_frequency(time, taps, 0.6, 50e-9, 290e-9)
-        assert mean == pytest.approx(20e6 + duty * 40e6, rel=2e-3)
-
-
-def test_pulse_duty_known():
-    time = np.arange(0, 100e-9, 1e-12)
-    values = np.where(np.mod(time, 5e-9) < 1.5e-9, 0.0, 1.2)
-    assert blocks.pulse_duty(time, values, 0.6, 10e-9, 90e-9) == pytest.approx(0.3, abs=2e-3)
-
-
 def test_check_rising():
     blocks.check_rising("sro", np.array([0, 0.5, 1]), np.array([1, 2, 3]))
     with pytest.raises(MeasureError):
@@ -284,7 +262,7 @@ def test_parameter_file_round_trip(tmp_path):
     blocks.write_param_file(path, params)
     again = blocks.read_param_file(path)
     assert again["corner"] == params["corner"]
-    for key in model_params.KEYS[1:]:
+    for key in model_params.BLOCK_KEYS[1:]:
         assert np.atleast_1d(again[key]) == pytest.approx(np.atleast_1d(params[key]), rel=1e-5)
     assert again["cco_p_current"][0] == pytest.approx(-50e-6)
 
@@ -311,20 +289,6 @@ def test_writer_refuses_missing_key(tmp_path):
 
 # stimuli of the sro and the dac unit
 
-def test_drive_pwl_duty():
-    segments = ((0.0, 10e-9, 5e-9), (0.25, 10e-9, 10e-9), (1.0, 10e-9, 5e-9))
-    numbers = blocks.drive_pwl(segments, edge=50e-12).replace("{vddd}", "1").split()
-    moments, levels = np.array(numbers[0::2], dtype=float), np.array(numbers[1::2], dtype=float)
-    assert np.all(np.diff(moments) > 0)
-    time = np.arange(0, 30e-9, 1e-12)
-    drive = np.interp(time, moments, levels)
-    assert np.all(drive[time < 9.9e-9] == 1)
-    assert blocks.pulse_duty(time, drive, 0.5, 10e-9, 19.9e-9) == pytest.approx(0.25, abs=1e-3)
-    assert np.all(drive[time > 20.1e-9] == 0)
-    with pytest.raises(MeasureError):
-        blocks.drive_pwl(((0.5, 12e-9, 5e-9),))
-
-
 def test_select_pwl():
     numbers = blocks.select_pwl(40e-9, 80e-9).replace("{vddd}", "1").split()
     assert [float(word) for word in numbers[1::2]] == [0, 0, 1, 1, 0]
@@ -333,20 +297,6 @@ def test_select_pwl():
 
 def stepped_phase(time, instant, rate_before, rate_after):
     return np.where(time < instant, rate_before * time, rate_before * instant + rate_after * (time - instant))
-
-
-@pytest.mark.parametrize("before, after", [(20e6, 60e6), (60e6, 20e6)])
-def test_rate_step_delay_known(before, after):
-    time = np.arange(0, 200e-9, 2e-12)
-    taps = smooth_taps(time, stepped_phase(time, 100.3e-9, before, after), 1.2)
-    delay = blocks.rate_step_delay(time, taps, 0.6, 100e-9, before, after)
-    assert delay == pytest.approx(300e-12, abs=10e-12)
-
-
-def test_rate_step_delay_equal_rates_fails():
-    time = np.arange(0, 100e-9, 2e-12)
-    with pytest.raises(MeasureError):
-        blocks.rate_step_delay(time, smooth_taps(time, 20e6 * time, 1.2), 0.6, 50e-9, 20e6, 20e6)
 
 
 def pair_waves(lag, slow_p=True):
@@ -411,36 +361,130 @@ def test_writer_refuses_out_of_range(tmp_path, key, factor):
     assert not (tmp_path / "out.params").exists()
 
 
-def sro_waves(segments, f_low=20e6, f_high=60e6, delay=0.4e-9, period=5e-9):
-    time = np.arange(0, sum(length for _, length, _ in segments) + 10e-9, 5e-12)
-    sw = np.zeros_like(time)
-    start = 0.0
-    for duty, length, _ in segments:
-        inside = (time >= start) & (time < start + length)
-        sw[inside] = np.mod(time[inside] - start, period) < duty * period - 1e-15
-        start += length
-    # the ring follows sw after the delay
-    lagged = np.interp(time - delay, time, sw, left=0)
-    rate = f_low + (f_high - f_low) * (lagged > 0.5)
-    phase = np.concatenate([[0], np.cumsum(rate[1:] * np.diff(time))])
-    columns = {"time": time, "sw": 1.2 * sw}
-    for k, values in enumerate(smooth_taps(time, phase, 1.2)):
-        columns[f"ph{k}"] = values
+# sro pair against duty
+
+SCHEDULE = ((0.0, 1.0, 14, 9), (1.0, 0.0, 10, 9), (0.1, 0.9, 7, 6), (0.4, 0.6, 7, 6), (0.7, 0.3, 7, 6))
+PERIOD = 5.2e-9
+
+
+def logic_wave(time, text):
+    numbers = text.replace("{vddd}", "1").split()
+    return np.interp(time, np.array(numbers[0::2], dtype=float), np.array(numbers[1::2], dtype=float))
+
+
+def pair_sro_waves(f_low=(20e6, 20e6), f_high=(60e6, 60e6), rise=0.1e-9, fall=0.4e-9, kick=(0.0, 0.0),
+                   schedule=SCHEDULE, period=PERIOD, glitch=False):
+    """Both sros of the duty bench: each ring follows its sw, rising rise and falling fall later, and gains kick
+    states at the end of every pulse."""
+    drives = blocks.sro_drives(schedule, period)
+    stop = sum(segment[2] for segment in schedule) * period + 2e-9
+    time = np.arange(0, stop, 2e-12)
+    columns = {"time": time}
+    for side, name, drive, low, high, extra in zip("ab", ("up", "dn"), drives, f_low, f_high, kick):
+        sw = 1.2 * (1 - logic_wave(time, drive))
+        columns[name] = sw
+        rises, falls = blocks.high_intervals(time, sw, 0.6)
+        rate = np.full_like(time, low)
+        for begin, end in zip(rises + rise, falls + fall):
+            rate[(time >= begin) & (time < end)] = high
+        phase = np.concatenate([[0], np.cumsum(rate[1:] * np.diff(time))])
+        for end in falls[np.isfinite(falls)] + fall:
+            phase[time >= end] += extra / 10
+        taps = smooth_taps(time, phase + (0.13 if side == "b" else 0.0), 1.2)
+        if glitch and side == "a":
+            taps[2] = taps[2].copy()
+            taps[2][(time > 150e-9) & (time < 150.2e-9)] = 1.2 - taps[2][(time > 150e-9) & (time < 150.2e-9)]
+        for k, values in enumerate(taps):
+            columns[f"ph{side}{k}"] = values
     return Waves("synthetic", list(columns), list(columns.values()))
 
 
-SRO_TEST_SEGMENTS = ((0.0, 120e-9, 110e-9), (1.0, 50e-9, 40e-9), (0.0, 120e-9, 110e-9), (0.25, 80e-9, 70e-9),
-                     (0.5, 60e-9, 50e-9), (0.75, 50e-9, 40e-9))
+def expected_freq(duty, low, high, rise, fall, kick, period=PERIOD):
+    inner = (duty > 0) & (duty < 1)
+    return low + (high - low) * (duty + inner * (fall - rise) / period) + inner * kick / 10 / period
 
 
-def test_sro_figures_known():
-    freq, figures = blocks.sro_figures(sro_waves(SRO_TEST_SEGMENTS), 1.2, 1.2, SRO_TEST_SEGMENTS)
-    assert freq == pytest.approx([20e6, 30e6, 40e6, 50e6, 60e6], rel=5e-3)
-    assert figures["sro_delay_rise_s"] == pytest.approx(0.4e-9, abs=30e-12)
-    assert figures["sro_delay_fall_s"] == pytest.approx(0.4e-9, abs=30e-12)
-    assert figures["sro_sw_duty_25"] == pytest.approx(0.25, abs=2e-3)
-
-
-def test_sro_figures_slower_with_duty_fails():
+def test_sro_drives_end_pulses_together():
+    up, down = (logic_wave(np.arange(0, 200e-9, 1e-12), text) for text in blocks.sro_drives(SCHEDULE, PERIOD))
+    time = np.arange(0, 200e-9, 1e-12)
+    up, down = 1 - up, 1 - down
+    rows = blocks.schedule_windows(SCHEDULE, PERIOD)
+    for segment, (_, begin, end) in zip(SCHEDULE, rows):
+        inside = (time >= begin) & (time < end)
+        if end > time[-1]:
+            continue
+        assert np.mean(up[inside] > 0.5) == pytest.approx(segment[0], abs=0.01)
+        assert np.mean(down[inside] > 0.5) == pytest.approx(segment[1], abs=0.01)
+    # inside a pulsed segment both pulses end at the period's end
+    a_falls = blocks.high_intervals(time, up, 0.5)[1]
+    b_falls = blocks.high_intervals(time, down, 0.5)[1]
+    late = a_falls[(a_falls > rows[2][0] + 1e-9) & (a_falls < rows[3][0])]
+    assert np.min(np.abs(b_falls[:, None] - late[None, :]), axis=0) == pytest.approx(0, abs=1e-12)
     with pytest.raises(MeasureError):
-        blocks.sro_figures(sro_waves(SRO_TEST_SEGMENTS, f_low=60e6, f_high=20e6), 1.2, 1.2, SRO_TEST_SEGMENTS)
+        blocks.sro_drives(((1.5, 0.0, 4, 2),), PERIOD)
+
+
+@pytest.mark.parametrize("kick", [0.05, -0.04])
+def test_sro_tables_known(kick):
+    # a kick at every fall, the static step's too, reads as part of the fall delay
+    waves = pair_sro_waves(kick=(kick, kick))
+    tables, figures = blocks.sro_tables(waves, 1.2, 1.2, PERIOD, SCHEDULE)
+    fall = 0.4e-9 + kick / (10 * 40e6)
+    assert figures["sro_delay_rise_s"] == pytest.approx(0.1e-9, abs=5e-12)
+    assert figures["sro_delay_fall_s"] == pytest.approx(fall, abs=5e-12)
+    for side, programmed in (("a", (0, 0.1, 0.4, 0.7, 1)), ("b", (0, 0.3, 0.6, 0.9, 1))):
+        duty, freq = tables[side]
+        assert duty == pytest.approx(programmed, abs=2e-3)
+        expected = expected_freq(duty, 20e6, 60e6, 0.1e-9, fall, 0.0)
+        assert freq == pytest.approx(expected, abs=0.05e6)
+        departure = 100 * np.max(np.abs(blocks.end_point_departure(duty, expected)))
+        assert figures[f"sro_{side}_nonlinearity_pct"] == pytest.approx(departure, abs=0.15)
+        assert departure > 3
+
+
+def test_end_point_departure_signs():
+    duty = np.array([0, 0.5, 1.0])
+    assert blocks.end_point_departure(duty, np.array([20e6, 41e6, 60e6])) == pytest.approx([0, 0.025, 0])
+    assert blocks.end_point_departure(duty, np.array([20e6, 39e6, 60e6])) == pytest.approx([0, -0.025, 0])
+
+
+def test_sro_tables_refuse_a_glitch():
+    with pytest.raises(MeasureError, match="out of order"):
+        blocks.sro_tables(pair_sro_waves(glitch=True), 1.2, 1.2, PERIOD, SCHEDULE)
+
+
+def test_sro_tables_refuse_unequal_static_rates():
+    with pytest.raises(MeasureError, match="same static duty"):
+        blocks.sro_tables(pair_sro_waves(f_low=(20e6, 21e6)), 1.2, 1.2, PERIOD, SCHEDULE)
+
+
+def test_sro_tables_refuse_a_wrong_duty():
+    # the bench's sw trains read against a schedule that programs other duties
+    other = SCHEDULE[:2] + ((0.15, 0.85, 7, 6),) + SCHEDULE[3:]
+    with pytest.raises(MeasureError, match="programmed"):
+        blocks.sro_tables(pair_sro_waves(), 1.2, 1.2, PERIOD, other)
+
+
+def test_sro_tables_refuse_a_slower_high_rate():
+    with pytest.raises(MeasureError):
+        blocks.sro_tables(pair_sro_waves(f_low=(60e6, 60e6), f_high=(20e6, 20e6)), 1.2, 1.2, PERIOD, SCHEDULE)
+
+
+def test_ring_states_order():
+    time = np.arange(0, 200e-9, 5e-12)
+    crossings = blocks.ring_states(time, smooth_taps(time, 30e6 * time, 1.2), 0.6)
+    assert np.diff(crossings) == pytest.approx(1 / 300e6, rel=1e-3)
+    # the taps in the other order are a ring running the other way round, which is as good
+    reverse = blocks.ring_states(time, smooth_taps(time, 30e6 * time, 1.2)[::-1], 0.6)
+    assert reverse.size == crossings.size
+    swapped = smooth_taps(time, 30e6 * time, 1.2)
+    swapped[1], swapped[2] = swapped[2], swapped[1]
+    with pytest.raises(MeasureError, match="out of order"):
+        blocks.ring_states(time, swapped, 0.6)
+
+
+def test_two_rate_states():
+    rises, falls = np.array([-np.inf, 10e-9]), np.array([2e-9, 15e-9])
+    states = blocks.two_rate_states([0.0, 5e-9, 20e-9], rises, falls, 0.0, 20e6, 60e6, 1e-9)
+    # high from 0 to 3 ns and from 11 to 16 ns
+    assert states == pytest.approx(10 * (20e6 * np.array([0, 5e-9, 20e-9]) + 40e6 * np.array([0, 3e-9, 8e-9])))

@@ -105,3 +105,58 @@ def test_stream_writer(tmp_path):
 def test_code_stream_refuses_too_few_clocks(tmp_path):
     assert model.main([str(TYPICAL), "--mode", "codes", "--clocks", "20", "--out", str(tmp_path)]) == 1
     assert not (tmp_path / "bits.txt").exists()
+
+
+def with_sro(params, excess=(0.0, 0.0), **changes):
+    """The typical file with duty tables that stand excess[a], excess[b] Hz over their end-point lines at every
+    duty between 0.001 and 0.999."""
+    duty = np.array([0, 0.001, 0.2, 0.35, 0.5, 0.65, 0.8, 0.999, 1])
+    changed = dict(params)
+    for side, extra in zip("ab", excess):
+        low, high = params[f"sro_{side}_freq"][0], params[f"sro_{side}_freq"][-1]
+        changed[f"sro_{side}_duty"] = duty
+        changed[f"sro_{side}_freq"] = low + (high - low) * duty + extra * ((duty > 0) & (duty < 1))
+    return changed | changes
+
+
+def mean_phase(params, folder, level, clocks=800):
+    result = model.Model(params, folder, model.build()).run("sro", clocks, 1.0, dc=level)
+    return float(np.mean(result["phase"][200:])), result["sro_added_std"]
+
+
+@pytest.mark.parametrize("excess, sign", [((0.8e6, 0.0), 1), ((-0.8e6, 0.0), -1), ((0.0, 0.8e6), -1)])
+def test_duty_table_excess_moves_the_pfd_phase(tmp_path, excess, sign):
+    # an sro that runs delta faster at every duty needs delta / (fH - fL) less duty, which the pfd phase shows
+    params = model_params.load(TYPICAL)
+    plain, _ = mean_phase(with_sro(params), tmp_path / "plain", 0.0)
+    moved, _ = mean_phase(with_sro(params, excess), tmp_path / "moved", 0.0)
+    span = params["sro_a_freq"][-1] - params["sro_a_freq"][0]
+    assert moved - plain == pytest.approx(sign * 0.8e6 / span, rel=0.1)
+
+
+def test_sro_residual_draws(tmp_path):
+    params = model_params.load(TYPICAL) | {"sro_a_error_residual": 0.03, "sro_b_error_residual": 0.015}
+    _, added = mean_phase(params, tmp_path, 0.0)
+    assert added == pytest.approx([0.03, 0.015], rel=0.08)
+    # the same file with the error switched off adds nothing
+    result = model.Model(params, tmp_path / "off", model.build(), sro_error=False).run("off", 400, 1.0)
+    assert result["sro_added_std"] == pytest.approx([0, 0], abs=1e-9)
+
+
+@pytest.mark.parametrize("value", [0.01, -0.01])
+def test_sro_error_table_cell(tmp_path, value):
+    # an error in the wide-duty band alone reaches the sro whose pulses are wide: b at +0.9 FS, a at -0.9 FS
+    params = model_params.load(TYPICAL)
+    banded = params | {"sro_error_duty": np.array([0.0, 0.25, 1.0]), "sro_error_table": np.array([0.0, value])}
+    unit = value * params["fs"] / (10 * (params["sro_b_freq"][-1] - params["sro_b_freq"][0]))
+    for level, expected in ((18.0, -unit), (-18.0, unit)):
+        plain, _ = mean_phase(params, tmp_path / f"plain{level}", level)
+        moved, _ = mean_phase(banded, tmp_path / f"moved{level}", level)
+        assert moved - plain == pytest.approx(expected, abs=0.25 * abs(unit))
+
+
+def test_model_without_sro_error_refuses_a_run_with_it(tmp_path):
+    params = model_params.load(TYPICAL)
+    runner = model.Model(params, tmp_path, model.build(), sro_error=False)
+    with pytest.raises(MeasureError):
+        runner.run("x", 100, 1.0, sro_error=True)

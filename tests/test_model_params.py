@@ -48,6 +48,18 @@ def test_transfer_is_zero_at_icm_and_follows_the_gain():
     replace_line("sro_a_duty", "sro_a_duty = 0 0.5 0.25 0.75 1"),
     replace_line("cco_p_current", "cco_p_current = -4e-05 -3e-05 -2e-05 -1e-05 0 1e-05 2e-05 3e-05 4e-05 5e-05 6e-05"),
     replace_line("noise_density", "noise_density = " + " ".join(["nan"] * 21)),
+    replace_line("sro_b_duty", "sro_b_duty = 0 0.2 0.5 0.8 1"),
+    replace_line("sro_b_duty", "sro_b_duty = 0 0.04 0.35 0.2 0.5 0.65 0.8 0.96 1"),
+    replace_line("sro_a_freq", "sro_a_freq = 1.88e+07 2.04e+07 2.7e+07 fast 3.93e+07 4.54e+07 5.15e+07 5.81e+07 5.97e+07"),
+    replace_line("sro_error_duty", "sro_error_duty = 0 0.3 0.2 1"),
+    replace_line("sro_error_duty", "sro_error_duty = 0 0.5"),
+    replace_line("sro_error_phase", "sro_error_phase = 0 1"),
+    replace_line("sro_error_table", "sro_error_table = 0 0"),
+    replace_line("sro_error_table", "sro_error_table = 1.5"),
+    replace_line("sro_error_table", "sro_error_table = low"),
+    replace_line("sro_a_error_residual", "sro_a_error_residual = -0.01"),
+    replace_line("sro_b_error_residual", "sro_b_error_residual = 0.01 0.02"),
+    replace_line("sro_b_error_residual", ""),
     "",
 ])
 def test_bad_file_fails(broken):
@@ -73,3 +85,26 @@ def test_slope_at_a_table_point_is_central():
     assert model_params.slope_at(x, y) == pytest.approx(2.0)
     assert model_params.slope_at(x, y, 0.5) == pytest.approx(1.0)
     assert model_params.slope_at(x, y, -0.5) == pytest.approx(3.0)
+
+
+def test_block_keys_and_model_keys():
+    # the block benches' file has no sro error, the model's file must have it
+    blocks_text = "\n".join(line for line in text().splitlines()
+                             if line.split("=")[0].strip() not in model_params.SRO_ERROR_KEYS)
+    params = model_params.parse(blocks_text, keys=model_params.BLOCK_KEYS)
+    assert "sro_error_table" not in params
+    with pytest.raises(MeasureError, match="missing"):
+        model_params.parse(blocks_text)
+    with pytest.raises(MeasureError, match="unknown key"):
+        model_params.parse(text(), keys=model_params.BLOCK_KEYS)
+    with pytest.raises(MeasureError, match="no sro state error"):
+        model_params.flat_text(params)
+    assert "sro_error_table 1 0.0" in model_params.flat_text(params, sro_error=False)
+
+
+def test_sro_ends_and_excess():
+    duty = np.array([0.0, 0.5, 1.0])
+    low, high, excess = model_params.sro_ends(duty, np.array([20e6, 41e6, 60e6]))
+    assert (low, high) == (20e6, 60e6)
+    assert excess == pytest.approx([0, 1e6, 0])
+    assert model_params.sro_ends(duty, np.array([20e6, 39e6, 60e6]))[2] == pytest.approx([0, -1e6, 0])

@@ -1,37 +1,30 @@
-sro mean frequency against sw duty, 200 MHz trains through a real driver, one duty after another
+sro pair mean frequency against sw duty at the pfd rate, both sros in the loop's chain
+.include $ROOT/spice/sampler_bank.spice
+.include $ROOT/model/blocks/sro_chain.sp
 
 vvdd vdd 0 {vdd}
 vvddd vddd 0 {vddd}
 iiref iref 0 10u
-xbias vdd 0 iref vbc vbn vbs vbln vblp vbhn vbhp bias
 
-* sw driver, inverting, so its input is low while sw is high
-vdrive drive 0 pwl($DRIVE)
-rdrive drive driver 50
-xdp sw driver vddd vddd sg13_lv_pmos w=1u l=0.13u
-xdn sw driver 0 0 sg13_lv_nmos w=0.5u l=0.13u
-xcsw sw 0 cparasitic C=5f
-xs vdd 0 vbln vblp vbhn vbhp sw ph0 ph1 ph2 ph3 ph4 sro
-.ic v(xs.n0)=0
+* inputs of the pfd output stages, low while sw is high
+vupb upb 0 pwl($DRIVE_A)
+vdnb dnb 0 pwl($DRIVE_B)
 
-* flip-flop data inputs and wires
-.subckt phload ph vddd
-xn 0 ph 0 0 sg13_lv_nmos w=0.6u l=0.13u
-xp vddd ph vddd vddd sg13_lv_pmos w=1.3u l=0.13u
-xc ph 0 cparasitic C=5f
-.ends
-xl0 ph0 vddd phload
-xl1 ph1 vddd phload
-xl2 ph2 vddd phload
-xl3 ph3 vddd phload
-xl4 ph4 vddd phload
+vclk clkpad 0 pulse(0 {vddd} 3.125n 50p 50p 3.075n 6.25n)
+rclk clkpad clkin 50
 
-.option method=gear
+xchain vdd vddd 0 iref clkin upb dnb up dn clk pha0 pha1 pha2 pha3 pha4 phb0 phb1 phb2 phb3 phb4 sro_chain
+
+* rings started from unequal stages, as in the loop deck
+.ic v(xchain.xsa.n0)=0 v(xchain.xsb.n3)=0
+* rshunt gives the flip-flops' dynamic nodes a dc path, without which the operating point fails at slow_cold
+.option method=gear rshunt=1e12
 .control
-save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(sw)
-tran 50p $STOP 0 100p
+save v(pha0) v(pha1) v(pha2) v(pha3) v(pha4) v(phb0) v(phb1) v(phb2) v(phb3) v(phb4) v(up) v(dn) v(clk)
+tran 50p $STOP 0 200p
 set wr_singlescale
 set wr_vecnames
-wrdata sro_duty.dat v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(sw)
+wrdata sro_duty.dat v(pha0) v(pha1) v(pha2) v(pha3) v(pha4) v(phb0) v(phb1) v(phb2) v(phb3) v(phb4) v(up) v(dn)
++ v(clk)
 .endc
 .end

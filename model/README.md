@@ -12,7 +12,7 @@ placed exactly rather than on the step grid.
 | cascode currents cP, cN (A) | cX += (iX − cX)(1 − exp(−h gm(cX)/cpd)), with iP = icm + Iin/2, iN = icm − Iin/2 and Iin the input plus the noise sequence |
 | ring phases φP, φN (cycles) | φX += fX(IX) h, with IP = IDAC − T(cP), IN = −IDAC − T(cN), T(c) the integral of input_gain from icm to c, and fX the frequency table |
 | PFD outputs UP, DN | a rising edge of ring P (N) asserts UP (DN); both asserted start a reset that clears them pfd_reset later |
-| SRO states sA, sB (states) | sA += 10 fA h, with fA the high frequency while the delayed UP is asserted, else the low one (B with DN) |
+| SRO states sA, sB (states) | sA += 10 fA h, with fA = fH while the delayed UP is asserted, else fL (B with DN), plus the duty correction of each pulse and the state error of each clock (below) |
 | DAC current IDAC (A, into node P) | from clock k + delay_clk_dac: Σ a_i (1 − da_i) + Σ b_i db_i − ½ Σ (a_i + b_i) |
 
 A ring edge falls where its phase crosses a whole cycle, found by linear interpolation inside the piece. A PFD
@@ -25,8 +25,23 @@ At every clock edge each SRO state is truncated to a whole state n, and stage j 
 ⌊((n mod 10) + 4 − j)/5⌋ mod 2. The XOR of these five bits with those of the previous clock gives da (SRO A) and
 db (SRO B), cA and cB are their counts and the code is d = cB − cA.
 
-The SRO low and high frequencies are the least-squares line of the sro_a and sro_b tables at duty 0 and 1, so
-the curvature of a measured table is not modelled. DAC to ring node is a pure delay.
+Each SRO has its own table of mean frequency f(D) against the duty D of its sw, measured at the PFD's own rate.
+Its ends give the two rates, fL = f(0) and fH = f(1), and the rest of the table is the excess
+x(D) = f(D) − fL − (fH − fL) D. A pulse that ends at time t_k adds
+
+    Δs = 10 x(D_k) T_k,   T_k = t_k − t_k−1,   D_k = w_k / T_k,
+
+where t_k−1 is the end of the previous pulse and w_k the pulse's own width, both after the switching delay. A train
+of constant duty D then advances 10 fL T + 10 (fH − fL) w + 10 x(D) T = 10 f(D) T states a period, which is the
+table, and the correction falls where the pulse ends, near the edge that the measured excess comes from. x(D) is
+interpolated linearly in D.
+
+On top of this, each SRO carries the state error that its transistors show under the loop's own pulse trains
+(matcid/sro_error.py). At every clock edge, before the sample, the state of each SRO gains E(D, θ) + r n, where D is
+the share of the clock just ended for which the SRO ran at fH, θ is the state at the clock's first rising sw (or
+at the clock's start if none) modulo two states, E is the cell of the error table that holds D and θ, r is the
+residual rms of that SRO and n a seeded unit Gaussian draw (seed 52411, the same for every run). E and r come from
+the model bench (below). DAC to ring node is a pure delay.
 
 ## Parameters and noise
 
@@ -44,7 +59,7 @@ square of noise_density and ring_noise_density, so that figure is an estimate.
 
 | Command | Figures |
 |---|---|
-| `python3 -m matcid.model FILE` | sndr_db at the file's g, sndr_g045_db and sndr_g110_db with Kcco scaled, sndr_ring_db, lost_edges beside each |
+| `python3 -m matcid.model FILE` | sndr_db at the file's g, sndr_g045_db and sndr_g110_db with Kcco scaled, sndr_ring_db, lost_edges beside each, and sro_model_error_rms, the standard deviation of the states that the model adds to an SRO in a clock beyond the two-rate SRO |
 | `python3 -m matcid.model FILE --mode dc` | mean code over clocks 32 to 95 at DC inputs of −0.9 to +0.9 FS, plain and corrected by the CCO phase change (phase_corrected_mean in matcid/codes.py) |
 | `python3 -m matcid.model FILE --mode steps` | lost edges and widest PFD pulse after 400 steps from 0 to ±0.9 FS and back, held 40 clocks each |
 | `python3 -m matcid.model FILE --mode codes [--clocks N]` | the da and db bits of every clock (bits.txt) for a −3 dBFS tone at bin 61 on a DC part of 0.1 FS, which the decimator testbench reads |
