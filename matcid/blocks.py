@@ -74,6 +74,10 @@ SRO_SCHEDULE = (
 )
 SRO_TAIL = 2e-9
 SRO_EDGE = 50e-12
+# a pulse train of one period locks the ring at a phase of its own (doc/notes/sro-duty-locking.md), so the inner
+# duties spread their periods, as the loop's trains do
+SRO_DITHER = 0.3
+SRO_DITHER_SEED = 8117
 SRO_REPEAT_TOLERANCE = 0.005
 DUTY_TOLERANCE = 0.01
 CLOCK_WINDOW = (10e-9, 45e-9)
@@ -181,25 +185,40 @@ def select_pwl(begin, end, edge=40e-12):
     return f"0 0 {begin:.6g} 0 {begin + edge:.6g} {{vddd}} {end:.6g} {{vddd}} {end + edge:.6g} 0"
 
 
-def sro_drives(schedule, period, edge=SRO_EDGE):
-    """PWL texts of the two pfd output stages' inputs, low while sw is high. In every period the pulses of both
-    sros end at the period's end, each starting duty periods earlier; each edge is centred on its instant."""
+def sro_periods(schedule, period, dither=SRO_DITHER, seed=SRO_DITHER_SEED):
+    """Length of every pulse period of each segment. A segment with pulses draws its periods from a seeded uniform
+    spread of +-dither about the pfd period, with their sum held at the segment's length."""
     if period <= 0:
         raise MeasureError("the pulse period must be positive")
+    draws = np.random.default_rng(seed)
+    lengths = []
+    for segment in schedule:
+        if not all(0 <= duty <= 1 for duty in segment[:2]) or not 0 < segment[3] <= segment[2]:
+            raise MeasureError(f"sro segment {segment} has no valid duty or window")
+        spread = np.zeros(segment[2])
+        if any(0 < duty < 1 for duty in segment[:2]):
+            spread = draws.uniform(-1.0, 1.0, segment[2])
+            spread -= spread.mean()
+        lengths.append(period * (1 + dither * spread))
+    return lengths
+
+
+def sro_drives(schedule, period, edge=SRO_EDGE, **spread):
+    """PWL texts of the two pfd output stages' inputs, low while sw is high. In every period the pulses of both
+    sros end at the period's end, each starting its duty times the period earlier; each edge is centred on its
+    instant."""
+    lengths = sro_periods(schedule, period, **spread)
     texts = []
     for side in range(2):
         changes, start = [], 0.0
-        for segment in schedule:
-            duty, count = segment[side], segment[2]
-            if not 0 <= duty <= 1 or not 0 < segment[3] <= count:
-                raise MeasureError(f"sro segment {segment} has no valid duty or window")
-            for k in range(count):
-                begin = start + k * period
+        for segment, periods in zip(schedule, lengths):
+            duty = segment[side]
+            for length in periods:
                 if 0 < duty < 1:
-                    changes += [(begin, "{vddd}"), (begin + (1 - duty) * period, "0")]
+                    changes += [(start, "{vddd}"), (start + (1 - duty) * length, "0")]
                 else:
-                    changes.append((begin, "0" if duty else "{vddd}"))
-            start += count * period
+                    changes.append((start, "0" if duty else "{vddd}"))
+                start += length
         level = changes[0][1]
         points = [(0.0, level)]
         for moment, new in changes[1:]:
@@ -373,12 +392,13 @@ def line_at(crossings, start, stop, instant):
     return float(offset), float(slope)
 
 
-def schedule_windows(schedule, period):
-    """(segment start, window start, segment end) of each segment of an sro schedule."""
+def schedule_windows(schedule, period, **spread):
+    """(segment start, window start, segment end) of each segment of an sro schedule; a window starts at the
+    beginning of a pulse period."""
     rows, start = [], 0.0
-    for segment in schedule:
-        end = start + segment[2] * period
-        rows.append((start, end - segment[3] * period, end))
+    for segment, periods in zip(schedule, sro_periods(schedule, period, **spread)):
+        end = start + periods.sum()
+        rows.append((start, end - periods[segment[2] - segment[3]:].sum(), end))
         start = end
     return rows
 

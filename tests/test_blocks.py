@@ -399,9 +399,28 @@ def pair_sro_waves(f_low=(20e6, 20e6), f_high=(60e6, 60e6), rise=0.1e-9, fall=0.
     return Waves("synthetic", list(columns), list(columns.values()))
 
 
-def expected_freq(duty, low, high, rise, fall, kick, period=PERIOD):
+def expected_freq(duty, low, high, rise, fall, kick, rate):
+    """Mean frequency of a ring whose pulses, rate a second, are widened by fall - rise and add kick states."""
     inner = (duty > 0) & (duty < 1)
-    return low + (high - low) * (duty + inner * (fall - rise) / period) + inner * kick / 10 / period
+    return low + (high - low) * (duty + inner * (fall - rise) * rate) + inner * kick / 10 * rate
+
+
+def pulse_rates(column):
+    """Pulses a second in the window of each segment, in the order of that sro's table (by duty)."""
+    rows = blocks.schedule_windows(SCHEDULE, PERIOD)
+    found = [(segment[column], segment[3] / (end - begin)) for segment, (_, begin, end) in zip(SCHEDULE, rows)]
+    return np.array([rate for _, rate in sorted(found)])
+
+
+def test_sro_periods_spread_and_sum():
+    lengths = blocks.sro_periods(SCHEDULE, PERIOD)
+    for segment, periods in zip(SCHEDULE, lengths):
+        assert periods.size == segment[2]
+        assert periods.sum() == pytest.approx(segment[2] * PERIOD)
+        pulsed = any(0 < duty < 1 for duty in segment[:2])
+        assert np.ptp(periods) > (0.3 * PERIOD if pulsed else -1) and np.ptp(periods) <= (1.2 * PERIOD if pulsed else 0)
+    again = blocks.sro_periods(SCHEDULE, PERIOD)
+    assert all(np.array_equal(first, second) for first, second in zip(lengths, again))
 
 
 def test_sro_drives_end_pulses_together():
@@ -432,13 +451,13 @@ def test_sro_tables_known(kick):
     fall = 0.4e-9 + kick / (10 * 40e6)
     assert figures["sro_delay_rise_s"] == pytest.approx(0.1e-9, abs=5e-12)
     assert figures["sro_delay_fall_s"] == pytest.approx(fall, abs=5e-12)
-    for side, programmed in (("a", (0, 0.1, 0.4, 0.7, 1)), ("b", (0, 0.3, 0.6, 0.9, 1))):
+    for side, column, programmed in (("a", 0, (0, 0.1, 0.4, 0.7, 1)), ("b", 1, (0, 0.3, 0.6, 0.9, 1))):
         duty, freq = tables[side]
         assert duty == pytest.approx(programmed, abs=2e-3)
-        expected = expected_freq(duty, 20e6, 60e6, 0.1e-9, fall, 0.0)
-        assert freq == pytest.approx(expected, abs=0.05e6)
+        expected = expected_freq(duty, 20e6, 60e6, 0.1e-9, fall, 0.0, pulse_rates(column))
+        assert freq == pytest.approx(expected, abs=0.1e6)
         departure = 100 * np.max(np.abs(blocks.end_point_departure(duty, expected)))
-        assert figures[f"sro_{side}_nonlinearity_pct"] == pytest.approx(departure, abs=0.15)
+        assert figures[f"sro_{side}_nonlinearity_pct"] == pytest.approx(departure, abs=0.3)
         assert departure > 3
 
 

@@ -70,3 +70,54 @@ the steps meet the rings and SROs at spread phases. `--loop-gain` sets g for eve
 (build/model/CORNER) keeps the flat file, the noise sequences and the output of each run, one line per clock:
 clock, d, da, db, lost edges, widest PFD pulse, phase of ring N less ring P at the clock's DAC change, and the
 noiseless input in uA.
+
+## Model bench
+
+`python3 -m matcid.model_bench` is the command bench `model` of signoff/matcid.toml. It runs the block decks of
+model/blocks/ at its corner through matcid/blocks.py and writes CORNER.blocks, runs the SRO pair on transistors
+under the model's own pulse trains, writes CORNER.params with the SRO error added, and then runs the model for
+the rows. Nothing is taken from an earlier run, apart from the store of block runs that matcid/blocks.py keeps.
+
+The duty deck (sro.sp, with sro_chain.sp) holds both SROs as spice/matcid.spice connects them: one bias cell, sw
+driven through a copy of the PFD's output inverter with the gates that the PFD hangs on its output, 10 fF of wire
+on UP and DN, and spice/sampler_bank.spice on the taps, clocked through the clock buffer. It runs after the cco
+deck, because its pulse period is the mean period of the two rings at zero input, which is the loop's own PFD rate.
+
+| Segment | SRO A duty | SRO B duty | Length, window (PFD periods) |
+|---|---|---|---|
+| settling, fL of A, fH of B | 0 | 1 | 14, 9 |
+| step, fH of A, fL of B | 1 | 0 | 10, 9 |
+| inner duties, seven segments | 0.04, 0.2, 0.35, 0.5, 0.65, 0.8, 0.96 | the same, in reverse order | 7, 6 each |
+
+The pulses of a period end together at the period's end, as the PFD's reset ends them. At the inner duties each
+period is drawn from a seeded spread of ±30% about the PFD period, whole periods to a window, so that the ring does
+not lock to the train (doc/notes/sro-duty-locking.md); a point of the table scatters by about 1% of fH − fL with the
+SRO's own state error over its six pulses, and the model interpolates the table as measured. Each SRO's state is
+counted at its tap crossings, which must follow the ring's own order (ring_states in matcid/blocks.py). fL and fH
+come from the slope of the state in the static windows. An inner duty's mean frequency is that of the ideal
+two-rate SRO on the measured sw, plus the slope of the ring's state less the ideal's, which leaves out the ripple
+of the pulses. The step between the first two segments gives a switching delay for each edge, from the lines
+through the state before and after it.
+
+The model on the duty tables alone then runs the −3 dBFS tone and writes the instants at which its SROs switch
+(+edges). The trains deck (sro_trains.sp) replays 90 clocks of them, centred on the tone's first rising zero
+crossing after the settling clocks and after 4 clocks of its own settling, with each edge placed one step delay
+ahead of the model's switching instant. It samples the taps with the clock buffer and sampler bank at the model's
+clock edges. matcid/sro_error.py compares each clock's state advance, read at the clock buffer's rising edges from
+the tap crossings, with that of the model's SRO on the same sw. The switching delay that leaves the least error
+replaces the step's in delay_cco_sro. The error that the duty corrections leave goes into the table, and the table
+is shared by both SROs, which are the same cell on the same bias.
+
+| Figure | Meaning |
+|---|---|
+| sro_nonlinearity_pct | the worst departure of either SRO's duty table from the line through its ends, % of fH − fL |
+| sro_a_error_rms, sro_b_error_rms, sro_error_rms | standard deviation over the 90 clocks of the state advance less that of the ideal two-rate SRO (the table's fL and fH, the trains' delay), states, and the larger of the two |
+| sro_a_unexplained_rms, sro_b_unexplained_rms | the same, less the duty corrections |
+| sro_table_rms | standard deviation of the table's cells over the clocks |
+| sro_a_residual_rms, sro_b_residual_rms | rms of what the table leaves, each clock against its cell's mean without that clock, which sets the seeded draws |
+| sro_switch_step_s, sro_switch_trains_s | switching delay from the static step and from the trains, the second in the model |
+| sro_model_error_rms | the larger standard deviation of the states that the model adds to an SRO in a clock, for comparison with sro_error_rms |
+| sndr_without_sro_error_db | the tone at the same parameters with the table and the draws switched off |
+
+A cell of the table is the mean of its clocks, pulled toward the mean of all clocks with the weight of four
+clocks, because a thin cell would otherwise carry its clocks' noise as if it were the SRO's.
