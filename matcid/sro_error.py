@@ -16,6 +16,7 @@ LEAD = 2e-9
 EDGE = 50e-12
 # switching delays tried under the trains; the one that leaves the least error is the model's
 DELAYS = np.arange(0.0, 1.2001e-9, 25e-12)
+CORRELATION_LAGS = 2
 
 # cells of the error table: duty bands of the clock (reset pulses alone, narrow and wide pulses) by bands of the
 # ring's phase at the clock's first pulse, over two states, the period of a rising and a falling stage
@@ -190,6 +191,19 @@ def error_table(duty, phase, error, duty_edges=DUTY_EDGES, phase_cells=PHASE_CEL
     return table.reshape(len(duty_edges) - 1, phase_cells), error - others
 
 
+def low_frequency_factor(values, lags=CORRELATION_LAGS):
+    """Power of a sequence near zero frequency against that of white draws of the same rms, 1 + 2 (r1 + .. + rn)
+    from its correlations at lags 1 to n, and never below 1."""
+    values = np.asarray(values, dtype=float)
+    if values.size <= 4 * lags or not np.all(np.isfinite(values)):
+        raise MeasureError("too few or unusable values for their correlations")
+    centred = values - values.mean()
+    power = np.mean(centred ** 2)
+    if power == 0:
+        raise MeasureError("the values do not vary")
+    return max(1.0, 1.0 + 2.0 * sum(np.mean(centred[lag:] * centred[:-lag]) / power for lag in range(1, lags + 1)))
+
+
 def trains_delay(columns_at, delays=DELAYS):
     """Switching delay that leaves the least unexplained error, from a parabola through the best of delays and its
     neighbours; columns_at(delay) gives the unexplained errors of both sros at that delay."""
@@ -241,9 +255,14 @@ def measure_pair(folder, params, switch, edges, target, settle, vdd, vddd, clock
     sides = np.repeat(["a", "b"], clocks)
     result = {"sro_error_duty": np.array(DUTY_EDGES), "sro_error_phase": np.linspace(0, PHASE_PERIOD, PHASE_CELLS + 1),
               "sro_error_table": table.ravel()}
+    # the model draws the residual white, so its rms is raised until the draws carry the residual's own power in
+    # band, which the band's width (fs / 80) leaves near zero frequency
     for side in "ab":
-        result[f"sro_{side}_error_residual"] = float(np.sqrt(np.mean(residual[sides == side] ** 2)))
-        figures[f"sro_{side}_residual_rms"] = result[f"sro_{side}_error_residual"]
+        rms = float(np.sqrt(np.mean(residual[sides == side] ** 2)))
+        factor = low_frequency_factor(residual[sides == side])
+        result[f"sro_{side}_error_residual"] = rms * np.sqrt(factor)
+        figures[f"sro_{side}_residual_rms"] = rms
+        figures[f"sro_{side}_residual_factor"] = factor
     figures["sro_error_rms"] = worst(figures, "sro_{side}_error_rms")
     figures["sro_table_rms"] = float(np.std(error - residual))
     return delay, result, figures

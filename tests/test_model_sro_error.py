@@ -191,3 +191,16 @@ def test_trains_delay_finds_the_ring_s_own(delay):
     assert sro_error.trains_delay(columns_at) == pytest.approx(delay, abs=15e-12)
     with pytest.raises(MeasureError, match="end of the delays"):
         sro_error.trains_delay(columns_at, np.arange(0.0, 0.3e-9, 25e-12))
+
+
+def test_low_frequency_factor():
+    draws = np.random.default_rng(17).normal(0, 1, 20001)
+    # each value shares a draw with its neighbour: correlation 0.5 at lag one, power near zero twice that of white
+    assert sro_error.low_frequency_factor(draws[1:] + draws[:-1]) == pytest.approx(2.0, abs=0.05)
+    assert sro_error.low_frequency_factor(draws) == pytest.approx(1.0, abs=0.03)
+    # a first difference has less power near zero than white draws, which is held at white
+    assert sro_error.low_frequency_factor(np.diff(draws)) == 1.0
+    with pytest.raises(MeasureError):
+        sro_error.low_frequency_factor(np.zeros(100))
+    with pytest.raises(MeasureError):
+        sro_error.low_frequency_factor(draws[:6])

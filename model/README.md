@@ -114,10 +114,13 @@ is shared by both SROs, which are the same cell on the same bias.
 | sro_a_error_rms, sro_b_error_rms, sro_error_rms | standard deviation over the 90 clocks of the state advance less that of the ideal two-rate SRO (the table's fL and fH, the trains' delay), states, and the larger of the two |
 | sro_a_unexplained_rms, sro_b_unexplained_rms | the same, less the duty corrections |
 | sro_table_rms | standard deviation of the table's cells over the clocks |
-| sro_a_residual_rms, sro_b_residual_rms | rms of what the table leaves, each clock against its cell's mean without that clock, which sets the seeded draws |
+| sro_a_residual_rms, sro_b_residual_rms | rms of what the table leaves, each clock against its cell's mean without that clock |
+| sro_a_residual_factor, sro_b_residual_factor | the residual's power near zero frequency against white draws of its rms, 1 + 2 (r1 + r2) from its correlations at lags one and two, held at 1 or more; the seeded draws have the residual rms times its square root |
 | sro_switch_step_s, sro_switch_trains_s | switching delay from the static step and from the trains, the second in the model |
 | sro_model_error_rms | the larger standard deviation of the states that the model adds to an SRO in a clock, for comparison with sro_error_rms |
 | sndr_without_sro_error_db | the tone at the same parameters with the table and the draws switched off |
 
 A cell of the table is the mean of its clocks, pulled toward the mean of all clocks with the weight of four
-clocks, because a thin cell would otherwise carry its clocks' noise as if it were the SRO's.
+clocks, because a thin cell would otherwise carry its clocks' noise as if it were the SRO's. The draws are white,
+and the band is the lowest 1/80 of the range up to fs / 2, so their rms is raised until their power near zero
+frequency is that of the residual, which keeps the model's in-band error from falling below the transistors'.
