@@ -4,6 +4,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from matcid import blocks, model_params, report, sro_error
 from matcid.model import SETTLE, Model, build, sndr_figures, step_figures, tone_settings
 from matcid.sndr import POINTS, sndr
@@ -43,6 +45,10 @@ def _run():
     figures["sndr_without_sro_error_db"] = sndr(without["d"][SETTLE:], params["fs"])
     figures.update(error_figures)
     figures["sro_nonlinearity_pct"] = sro_error.worst(block_figures, "sro_{side}_nonlinearity_pct")
+    for side in "ab":
+        low, high, excess = model_params.sro_excess(params[f"sro_{side}_duty"], params[f"sro_{side}_freq"])
+        figures[f"sro_{side}_model_nonlinearity_pct"] = 100 * float(np.max(np.abs(excess))) / (high - low)
+    figures["sro_model_nonlinearity_pct"] = sro_error.worst(figures, "sro_{side}_model_nonlinearity_pct")
 
     # slip count over 400 step instants at the corner's own g and delay
     steps = step_figures(model, gain)

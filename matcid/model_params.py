@@ -37,6 +37,7 @@ COVERAGE = {
 }
 STATES = 10
 UNITS_PER_SIDE = 5
+EXCESS_ORDER = 2
 
 
 def parse(text, source="parameter file", keys=KEYS):
@@ -158,6 +159,20 @@ def sro_ends(duty, freq):
     return low, high, freq - low - (high - low) * duty
 
 
+def sro_excess(duty, freq, order=EXCESS_ORDER):
+    """fL, fH and the excess over the line between them that the model applies: the least-squares polynomial of
+    order through the table's inner departures, zero at the ends.
+
+    Each inner point is the mean of a few pulses, so it scatters with the SRO's own state error (about 1% of
+    fH - fL), which the model draws apart; taken point by point, that scatter would act as a static nonlinearity."""
+    low, high, excess = sro_ends(duty, freq)
+    inner = (duty > 0) & (duty < 1)
+    if np.count_nonzero(inner) <= order:
+        raise MeasureError(f"an sro table needs more than {order} inner duties")
+    fitted = np.polyval(np.polyfit(duty[inner], excess[inner], order), duty)
+    return low, high, np.where(inner, fitted, 0.0)
+
+
 def kcco(params):
     """Mean df/dI of the two rings at their mid-code current, Hz/A."""
     return 0.5 * (slope_at(params["cco_p_current"], params["cco_p_freq"])
@@ -211,8 +226,8 @@ def flat_text(params, sro_error=True):
     else:
         params = params | NO_SRO_ERROR
     current, node = transfer(params)
-    a_low, a_high, a_excess = sro_ends(params["sro_a_duty"], params["sro_a_freq"])
-    b_low, b_high, b_excess = sro_ends(params["sro_b_duty"], params["sro_b_freq"])
+    a_low, a_high, a_excess = sro_excess(params["sro_a_duty"], params["sro_a_freq"])
+    b_low, b_high, b_excess = sro_excess(params["sro_b_duty"], params["sro_b_freq"])
     blocks = [
         ("fs", [params["fs"]]), ("icm", [params["icm"]]), ("cpd", [params["cpd"]]),
         ("input_current", params["input_current"]), ("input_gm", params["input_gm"]),

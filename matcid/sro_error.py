@@ -231,7 +231,7 @@ def measure_pair(folder, params, switch, edges, target, settle, vdd, vddd, clock
         found = {}
         for side, sw in (("a", "up"), ("b", "dn")):
             duty, freq = params[f"sro_{side}_duty"], params[f"sro_{side}_freq"]
-            f_low, f_high, excess = model_params.sro_ends(duty, freq)
+            f_low, f_high, excess = model_params.sro_excess(duty, freq)
             taps = [waves[f"ph{side}{k}"] for k in range(5)]
             found[side] = clock_errors(waves.time, taps, waves[sw], waves["clk"], vdd, vddd, f_low, f_high, delay,
                                        (duty, excess), after)

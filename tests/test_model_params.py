@@ -108,3 +108,34 @@ def test_sro_ends_and_excess():
     assert (low, high) == (20e6, 60e6)
     assert excess == pytest.approx([0, 1e6, 0])
     assert model_params.sro_ends(duty, np.array([20e6, 39e6, 60e6]))[2] == pytest.approx([0, -1e6, 0])
+
+
+def test_sro_excess_is_the_fitted_quadratic():
+    duty = np.array([0, 0.04, 0.2, 0.35, 0.5, 0.65, 0.8, 0.96, 1])
+    span = 40e6
+    curve = span * (0.02 - 0.03 * duty + 0.02 * duty ** 2)
+    inner = (duty > 0) & (duty < 1)
+    freq = 20e6 + span * duty + np.where(inner, curve, 0.0)
+    low, high, excess = model_params.sro_excess(duty, freq)
+    assert (low, high) == (20e6, 60e6)
+    assert excess == pytest.approx(np.where(inner, curve, 0.0), abs=1.0)
+    # a zig-zag of 1% of the span over the curve is mostly taken out, in both signs
+    for sign in (1, -1):
+        zigzag = sign * 0.01 * span * np.array([0, 1, -1, 1, -1, 1, -1, 1, 0])
+        _, _, smoothed = model_params.sro_excess(duty, freq + zigzag)
+        left = (smoothed - curve)[inner]
+        assert np.sqrt(np.mean(left ** 2)) < 0.4 * 0.01 * span
+        assert smoothed[0] == smoothed[-1] == 0
+    with pytest.raises(MeasureError):
+        model_params.sro_excess(np.array([0, 0.5, 1.0]), np.array([20e6, 41e6, 60e6]))
+
+
+def test_flat_file_carries_the_fitted_excess():
+    params = model_params.load(TYPICAL)
+    duty = params["sro_a_duty"]
+    bumped = params | {"sro_a_freq": params["sro_a_freq"] + 1e6 * ((duty > 0) & (duty < 1))}
+    lines = {line.split()[0]: line.split()[2:] for line in model_params.flat_text(bumped).splitlines()}
+    excess = np.array(lines["sro_a_excess"], dtype=float)
+    # the typed-in tables hold six digits, some 100 Hz
+    assert excess == pytest.approx(np.where((duty > 0) & (duty < 1), 1e6, 0.0), abs=100.0)
+    assert np.array(lines["sro_b_excess"], dtype=float) == pytest.approx(0.0, abs=100.0)

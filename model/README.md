@@ -27,7 +27,9 @@ db (SRO B), cA and cB are their counts and the code is d = cB − cA.
 
 Each SRO has its own table of mean frequency f(D) against the duty D of its sw, measured at the PFD's own rate.
 Its ends give the two rates, fL = f(0) and fH = f(1), and the rest of the table is the excess
-x(D) = f(D) − fL − (fH − fL) D. A pulse that ends at time t_k adds
+x(D) = f(D) − fL − (fH − fL) D. The model takes x(D) at the table's inner duties from the least-squares quadratic
+through them, and zero at the ends, because each inner point scatters by about 1% of fH − fL with the SRO's own state
+error, which the model draws apart (doc/notes/sro-duty-locking.md). A pulse that ends at time t_k adds
 
     Δs = 10 x(D_k) T_k,   T_k = t_k − t_k−1,   D_k = w_k / T_k,
 
@@ -91,8 +93,7 @@ deck, because its pulse period is the mean period of the two rings at zero input
 
 The pulses of a period end together at the period's end, as the PFD's reset ends them. At the inner duties each
 period is drawn from a seeded spread of ±30% about the PFD period, whole periods to a window, so that the ring does
-not lock to the train (doc/notes/sro-duty-locking.md); a point of the table scatters by about 1% of fH − fL with the
-SRO's own state error over its six pulses, and the model interpolates the table as measured. Each SRO's state is
+not lock to the train (doc/notes/sro-duty-locking.md). Each SRO's state is
 counted at its tap crossings, which must follow the ring's own order (ring_states in matcid/blocks.py). fL and fH
 come from the slope of the state in the static windows. An inner duty's mean frequency is that of the ideal
 two-rate SRO on the measured sw, plus the slope of the ring's state less the ideal's, which leaves out the ripple
@@ -111,6 +112,7 @@ is shared by both SROs, which are the same cell on the same bias.
 | Figure | Meaning |
 |---|---|
 | sro_nonlinearity_pct | the worst departure of either SRO's duty table from the line through its ends, % of fH − fL |
+| sro_model_nonlinearity_pct | the same for the quadratic through the inner departures, which the model applies |
 | sro_a_error_rms, sro_b_error_rms, sro_error_rms | standard deviation over the 90 clocks of the state advance less that of the ideal two-rate SRO (the table's fL and fH, the trains' delay), states, and the larger of the two |
 | sro_a_unexplained_rms, sro_b_unexplained_rms | the same, less the duty corrections |
 | sro_table_rms | standard deviation of the table's cells over the clocks |

@@ -13,9 +13,11 @@ a pulse, which is 0.9% of fH − fL at the PFD rate. The inner duties now draw e
 at typical A and B read +2.33% and −2.07% at duty 0.5. Narrowing it to 0.2% would take about 25 times as many
 pulses a duty, some 25 minutes of one core more a corner (sro-chain-run-time.md).
 
-The model interpolates each SRO's table as measured, so the scatter acts in it as a nonlinearity. At typical its
-SNDR without the SRO error is 58.1 dB on the measured tables, 59.5 dB with the inner departures replaced by a
-least-squares quadratic and 61.5 dB on the line through the ends alone (`python3 -m matcid.model` runs on that
-corner's parameter file, tables refitted by hand). On the trains deck's own clocks, the measured tables and the
-quadratic leave the same error, 0.041 to 0.048 state rms, against 0.060 for the line, so the transistors do not tell
-them apart. The measured tables make the model harsher, not kinder.
+Taken point by point, the scatter acts in the model as a static nonlinearity, although each pulse's share of it
+is already drawn as the SRO's state error. On the measured tables of one run the model's SNDR without the SRO error
+was 58.1 dB at typical and 53.0 dB at slow_hot, against 61.5 and 61.8 dB on the lines through the table ends alone.
+On the trains deck's own clocks at typical, the measured tables and a least-squares quadratic through their inner
+points left the same error, 0.041 to 0.048 state rms, against 0.060 for the line, so the transistors do not tell the
+first two apart. The model therefore applies the quadratic through each SRO's inner points (model/README.md). With
+it, the same parameter files give 59.5 dB at typical and 61.6 dB at slow_hot without the error (`python3 -m
+matcid.model` runs on those files).
