@@ -15,7 +15,7 @@ pulses a duty, some 25 minutes of one core more a corner (sro-chain-run-time.md)
 
 Taken point by point, the scatter acts in the model as a static nonlinearity, although each pulse's share of it
 is already drawn as the SRO's state error. On the measured tables of one run the model's SNDR without the SRO error
-was 58.1 dB at typical and 53.0 dB at slow_hot, against 61.5 and 61.8 dB on the lines through the table ends alone.
+was 58.1 dB at typical and 53.0 dB at slow_hot, against 61.5 and 61.0 dB on the lines through the table ends alone.
 On the trains deck's own clocks at typical, the measured tables and a least-squares quadratic through their inner
 points left the same error, 0.041 to 0.048 state rms, against 0.060 for the line, so the transistors do not tell the
 first two apart. The model therefore applies the quadratic through each SRO's inner points (model/README.md). With
