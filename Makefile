@@ -140,7 +140,7 @@ layout-png:
 	klayout -zz -r layout/render.py -rd gds=build/layout/cco_pair.gds -rd png=doc/cco_pair_layout.png
 
 # real-number model: built once before the corners run it side by side
-.PHONY: model slips datasheet agreement tone tone-integration
+.PHONY: model slips datasheet agreement tone tone-integration dac-codes
 
 test: model
 
@@ -172,6 +172,11 @@ tone: netlist layout model
 	signoff sim benches/loop_review.toml tone tone_model --corner typical -j 2 --out build/review/tone/run
 	python3 -m matcid.tone_record $(TONE_RUN)/tone/typical $(TONE_RUN)/tone_model/typical \
 	  --record doc/results/tone.md --plot doc/plots/tone.png
+
+# the dac on the real bias line and cco pair under the model's codes of the tone (doc/results/dac_codes.md)
+dac-codes: netlist layout model
+	$(RECORD) "DAC under the codes of a tone" doc/results/dac_codes.md "extracted core, codes from the model" dac_codes \
+	  build/review/dac_codes -- signoff sim benches/loop_review.toml dac_codes --corner typical --out build/review/dac_codes
 
 # the tone deck over 1024 clocks with the integration tightened step by step (doc/notes/tone-integration.md)
 TONE_LEVELS = L0:--at=maxstep=100p L1:--at=maxstep=25p L2:--at=maxstep=25p,--at=reltol=1e-4 \

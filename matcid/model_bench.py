@@ -11,13 +11,12 @@ from matcid.model import SETTLE, Model, build, sndr_figures, step_figures, tone_
 from matcid.sndr import POINTS, sndr
 
 
-def _run():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    corner = os.environ["SIGNOFF_CORNER"]
+def measured_params(folder, corner, binary):
+    """Block parameters of a corner with the sro pair's state error on the model's own trains; gives the
+    parameters, the block figures, the error figures and the measured loop gain."""
     blocks_path = folder / f"{corner}.blocks"
     params, block_figures = blocks.write_params(folder, blocks_path)
     params = model_params.load(blocks_path, model_params.BLOCK_KEYS)
-    binary = build()
     gain = model_params.loop_gain(params)
 
     # the model on the duty tables alone gives the pulse trains that the sro pair then runs on transistors
@@ -36,7 +35,15 @@ def _run():
     blocks.write_param_file(params_path, params, model_params.KEYS,
                             title="block simulations of model/blocks and the sro pair on the model's trains at "
                                   "corner {corner}, written by matcid.model_bench")
-    params = model_params.load(params_path)
+    return model_params.load(params_path), block_figures, error_figures, gain
+
+
+def _run():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    corner = os.environ["SIGNOFF_CORNER"]
+    binary = build()
+    params, block_figures, error_figures, gain = measured_params(folder, corner, binary)
+    clocks = SETTLE + POINTS
 
     model = Model(params, folder / "model", binary)
     print("sndr_ring_db is an estimate: the ring phase-noise density is added to the input noise", file=sys.stderr)

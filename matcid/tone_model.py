@@ -1,4 +1,5 @@
-"""The model on the tone of the transistor tone deck, with block parameters simulated at the same corner."""
+"""The model on the tone of the transistor tone deck, with block parameters and the sro pair's state error
+simulated at the same corner, as the model bench takes them."""
 
 import os
 import sys
@@ -6,8 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
-from matcid import MeasureError, blocks, model_params, report, tone
+from matcid import MeasureError, report, tone
 from matcid.model import FULL_SCALE, SETTLE, Model, build
+from matcid.model_bench import measured_params
 from matcid.tone_post import write_codes
 
 # the tone deck's record and tone: bin 7 of 2048 clocks
@@ -34,10 +36,11 @@ def record_length():
     return clocks
 
 
-def run_tone(model, clocks, noise, windows=1):
+def run_tone(model, clocks, noise, windows=1, sro_error=True):
     """Codes of each window of clocks after the settling clocks, and the lost edges over them."""
     fs = model.params["fs"]
-    result = model.run(f"tone_{noise}", SETTLE + windows * clocks, 1.0, noise,
+    name = f"tone_{noise}" if sro_error else f"tone_{noise}_without_sro_error"
+    result = model.run(name, SETTLE + windows * clocks, 1.0, noise, sro_error=sro_error,
                        amplitude=FULL_SCALE * 1e6 / np.sqrt(2), tone=tone_frequency(fs))
     records = result["d"][SETTLE:].reshape(windows, clocks)
     return records, int(result["lost"][SETTLE:].sum())
@@ -46,29 +49,38 @@ def run_tone(model, clocks, noise, windows=1):
 def _run():
     folder = Path(os.environ["SIGNOFF_DIR"])
     clocks = record_length()
-    params_path = folder / f"{os.environ['SIGNOFF_CORNER']}.params"
-    blocks.write_params(folder, params_path)
-    model = Model(model_params.load(params_path), folder / "model", build())
+    binary = build()
+    params, _, error_figures, _ = measured_params(folder, os.environ["SIGNOFF_CORNER"], binary)
+    model = Model(params, folder / "model", binary)
     fs = model.params["fs"]
 
     quiet_windows, lost = run_tone(model, clocks, "off", WINDOWS)
     noisy_windows, lost_noisy = run_tone(model, clocks, "tails", WINDOWS)
+    ideal_windows, _ = run_tone(model, clocks, "off", WINDOWS, sro_error=False)
     quiet, noisy = quiet_windows[0], noisy_windows[0]
     write_codes(folder / "codes.txt", quiet_windows.ravel(),
                 f"model without noise, {WINDOWS} windows of {clocks} clocks after {SETTLE}")
     write_codes(folder / "codes_noise.txt", noisy_windows.ravel(),
                 f"model with the row noise, {WINDOWS} windows of {clocks} clocks after {SETTLE}")
+    write_codes(folder / "codes_without_sro_error.txt", ideal_windows.ravel(),
+                f"model without noise and without the sro state error, {WINDOWS} windows of {clocks} clocks after "
+                f"{SETTLE}")
 
     found = tone.figures(quiet, fs, tone_frequency(fs))
     with_noise = tone.figures(noisy, fs, tone_frequency(fs))
     spread = [tone.figures(codes, fs, tone_frequency(fs))["sndr_db"] for codes in quiet_windows]
     spread_noise = [tone.figures(codes, fs, tone_frequency(fs))["sndr_db"] for codes in noisy_windows]
+    spread_ideal = [tone.figures(codes, fs, tone_frequency(fs))["sndr_db"] for codes in ideal_windows]
     found.update({
         "sndr_noise_db": with_noise["sndr_db"],
         "sndr_windows_min_db": min(spread),
         "sndr_windows_max_db": max(spread),
         "sndr_noise_windows_min_db": min(spread_noise),
         "sndr_noise_windows_max_db": max(spread_noise),
+        "sndr_without_sro_error_db": spread_ideal[0],
+        "sndr_without_sro_error_windows_min_db": min(spread_ideal),
+        "sndr_without_sro_error_windows_max_db": max(spread_ideal),
+        "sro_error_rms": error_figures["sro_error_rms"],
         "noise_power": max(with_noise["error_power"] - found["error_power"], 0.0),
         "clocks": clocks,
         "lost_edges": lost + lost_noisy,

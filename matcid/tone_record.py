@@ -29,8 +29,9 @@ def compare(transistor_folder, model_folder):
     # the model's files hold WINDOWS records one after the other, and the first stands beside the transistor's
     quiet = read_codes(Path(model_folder) / "codes.txt", WINDOWS * clocks).reshape(WINDOWS, clocks)
     noisy = read_codes(Path(model_folder) / "codes_noise.txt", WINDOWS * clocks).reshape(WINDOWS, clocks)
+    ideal = read_codes(Path(model_folder) / "codes_without_sro_error.txt", WINDOWS * clocks).reshape(WINDOWS, clocks)
     records = {"transistor": read_codes(Path(transistor_folder) / "codes.txt", clocks), "model": quiet[0],
-               "model_noise": noisy[0]}
+               "model_noise": noisy[0], "model_ideal_sro": ideal[0]}
     found = {name: tone.figures(codes, fs, ftone, BAND) for name, codes in records.items()}
     found["model_windows"] = [tone.figures(codes, fs, ftone, BAND)["sndr_db"] for codes in quiet]
     found["model_noise_windows"] = [tone.figures(codes, fs, ftone, BAND)["sndr_db"] for codes in noisy]
@@ -43,7 +44,8 @@ def compare(transistor_folder, model_folder):
 
 def table(found, fs, ftone, clocks, command):
     rows = [("transistor loop, no device noise", found["transistor"]), ("model, no noise", found["model"]),
-            ("model, row noise", found["model_noise"])]
+            ("model, row noise", found["model_noise"]),
+            ("model, no noise, ideal two-rate SROs", found["model_ideal_sro"])]
     difference = found["model"]["sndr_db"] - found["transistor"]["sndr_db"]
     with_noise = found["transistor_noise"]["sndr_db"]
     lines = [
@@ -52,7 +54,8 @@ def table(found, fs, ftone, clocks, command):
         f"Made by `{command}`. A -3 dBFS tone at {ftone / 1e3:.3f} kHz, {clocks} clocks at {fs / 1e6:g} MHz after the "
         "lead-in, typical corner. The transistor loop runs with the drawn core extracted and the other cells as "
         "schematics, in ngspice, whose devices make no noise in a transient. The model runs on the block parameters "
-        "that its bench simulates at the same corner. Both records are fitted with a sine, and the residual's "
+        "that its bench simulates at the same corner, with the SRO state error that the bench measures on the "
+        "transistor SROs under the model's own pulse trains; the last row leaves that error out. Both records are fitted with a sine, and the residual's "
         "Hann-windowed FFT gives the error in the 2 MHz band.",
         "",
         "| Record | SNDR (dB) | HD2 (dBc) | HD3 (dBc) | Tone amplitude (codes) |",

@@ -26,6 +26,7 @@ def folders(tmp_path):
     write_codes(transistor / "codes.txt", quantised(4.4, dither=0.3), "transistor")
     write_codes(model / "codes.txt", quantised(4.4, windows=WINDOWS), "model")
     write_codes(model / "codes_noise.txt", quantised(4.4, dither=2.0, seed=2, windows=WINDOWS), "model with noise")
+    write_codes(model / "codes_without_sro_error.txt", quantised(4.5, windows=WINDOWS), "model, ideal sros")
     return transistor, model
 
 
@@ -36,6 +37,8 @@ def test_both_records_by_one_measure(folders):
     assert found["model"]["sndr_db"] == pytest.approx(tone.figures(quantised(4.4), fs, FTONE)["sndr_db"])
     assert len(found["model_windows"]) == WINDOWS
     assert found["model_windows"][0] == pytest.approx(found["model"]["sndr_db"])
+    assert found["model_ideal_sro"]["amplitude"] == pytest.approx(tone.figures(quantised(4.5), fs, FTONE)["amplitude"])
+    assert found["model_ideal_sro"]["amplitude"] > found["model"]["amplitude"]
 
     # the model's noise lowers the transistor figure, and by the power the model's noise adds
     noise = found["model_noise"]["error_power"] - found["model"]["error_power"]
@@ -60,3 +63,6 @@ def test_missing_or_short_record_fails(folders, capsys):
     write_codes(model / "codes_noise.txt", quantised(4.4, windows=WINDOWS)[:-1], "short")
     assert main([str(transistor), str(model)]) == 1
     assert f"holds {WINDOWS * CLOCKS - 1} codes" in capsys.readouterr().err
+    write_codes(model / "codes_noise.txt", quantised(4.4, windows=WINDOWS), "model with noise")
+    (model / "codes_without_sro_error.txt").unlink()
+    assert main([str(transistor), str(model)]) == 1
