@@ -58,30 +58,30 @@ C {lab_pin.sym} -20 0 0 0 {name=l22 lab=n4}
 C {lab_pin.sym} 20 30 0 1 {name=l23 lab=up0}
 C {lab_pin.sym} 20 0 0 1 {name=l24 lab=vdd}
 T {wide core on the rail, never limits} 70 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M4 l=1u w=0.65u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M4 l=1u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l25 lab=up0}
 C {lab_pin.sym} -20 200 0 0 {name=l26 lab=vblp}
 C {lab_pin.sym} 20 230 0 1 {name=l27 lab=n0}
 C {lab_pin.sym} 20 200 0 1 {name=l28 lab=vdd}
-T {fL starve, long l for matching; 8% over its master for the buffer input load} 70 190 0 0 0.2 0.2 {}
+T {fL starve, long l for matching; wide enough to even the edges at fL} 70 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=M5 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l29 lab=up0}
 C {lab_pin.sym} 380 0 0 0 {name=l30 lab=swb}
 C {lab_pin.sym} 420 30 0 1 {name=l31 lab=hp0}
 C {lab_pin.sym} 420 0 0 1 {name=l32 lab=vdd}
 T {small switch at the source, little charge} 470 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=M6 l=1u w=0.65u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=M6 l=0.3u w=0.17u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 170 0 1 {name=l33 lab=hp0}
 C {lab_pin.sym} 380 200 0 0 {name=l34 lab=vbhp}
 C {lab_pin.sym} 420 230 0 1 {name=l35 lab=n0}
 C {lab_pin.sym} 420 200 0 1 {name=l36 lab=vdd}
-T {fH - fL starve, drain fixed on the ring; 8% over its master} 470 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=M7 l=1u w=0.325u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fH - fL starve, short so its channel holds little charge; sets fH - fL} 470 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=M7 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 370 0 1 {name=l37 lab=n0}
 C {lab_pin.sym} 380 400 0 0 {name=l38 lab=vbhn}
 C {lab_pin.sym} 420 430 0 1 {name=l39 lab=hn0}
 C {lab_pin.sym} 420 400 0 1 {name=l40 lab=vss}
-T {fH - fL starve, drain fixed on the ring; 8% over its master} 470 390 0 0 0.2 0.2 {}
+T {fH - fL starve, short; l evens the edges at fH} 470 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=M8 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 570 0 1 {name=l41 lab=hn0}
 C {lab_pin.sym} 380 600 0 0 {name=l42 lab=sw}
@@ -178,30 +178,30 @@ C {lab_pin.sym} 1380 0 0 0 {name=l96 lab=n0}
 C {lab_pin.sym} 1420 30 0 1 {name=l97 lab=up1}
 C {lab_pin.sym} 1420 0 0 1 {name=l98 lab=vdd}
 T {wide core on the rail, never limits} 1470 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 200 0 0 {name=M18 l=1u w=0.65u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 200 0 0 {name=M18 l=1u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 170 0 1 {name=l99 lab=up1}
 C {lab_pin.sym} 1380 200 0 0 {name=l100 lab=vblp}
 C {lab_pin.sym} 1420 230 0 1 {name=l101 lab=n1}
 C {lab_pin.sym} 1420 200 0 1 {name=l102 lab=vdd}
-T {fL starve, long l for matching; 8% over its master for the buffer input load} 1470 190 0 0 0.2 0.2 {}
+T {fL starve, long l for matching; wide enough to even the edges at fL} 1470 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=M19 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l103 lab=up1}
 C {lab_pin.sym} 1780 0 0 0 {name=l104 lab=swb}
 C {lab_pin.sym} 1820 30 0 1 {name=l105 lab=hp1}
 C {lab_pin.sym} 1820 0 0 1 {name=l106 lab=vdd}
 T {small switch at the source, little charge} 1870 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 200 0 0 {name=M20 l=1u w=0.65u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 200 0 0 {name=M20 l=0.3u w=0.17u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 170 0 1 {name=l107 lab=hp1}
 C {lab_pin.sym} 1780 200 0 0 {name=l108 lab=vbhp}
 C {lab_pin.sym} 1820 230 0 1 {name=l109 lab=n1}
 C {lab_pin.sym} 1820 200 0 1 {name=l110 lab=vdd}
-T {fH - fL starve, drain fixed on the ring; 8% over its master} 1870 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=M21 l=1u w=0.325u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fH - fL starve, short so its channel holds little charge; sets fH - fL} 1870 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=M21 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 370 0 1 {name=l111 lab=n1}
 C {lab_pin.sym} 1780 400 0 0 {name=l112 lab=vbhn}
 C {lab_pin.sym} 1820 430 0 1 {name=l113 lab=hn1}
 C {lab_pin.sym} 1820 400 0 1 {name=l114 lab=vss}
-T {fH - fL starve, drain fixed on the ring; 8% over its master} 1870 390 0 0 0.2 0.2 {}
+T {fH - fL starve, short; l evens the edges at fH} 1870 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 600 0 0 {name=M22 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 570 0 1 {name=l115 lab=hn1}
 C {lab_pin.sym} 1780 600 0 0 {name=l116 lab=sw}
@@ -298,30 +298,30 @@ C {lab_pin.sym} 2780 0 0 0 {name=l170 lab=n1}
 C {lab_pin.sym} 2820 30 0 1 {name=l171 lab=up2}
 C {lab_pin.sym} 2820 0 0 1 {name=l172 lab=vdd}
 T {wide core on the rail, never limits} 2870 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 200 0 0 {name=M32 l=1u w=0.65u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 200 0 0 {name=M32 l=1u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 170 0 1 {name=l173 lab=up2}
 C {lab_pin.sym} 2780 200 0 0 {name=l174 lab=vblp}
 C {lab_pin.sym} 2820 230 0 1 {name=l175 lab=n2}
 C {lab_pin.sym} 2820 200 0 1 {name=l176 lab=vdd}
-T {fL starve, long l for matching; 8% over its master for the buffer input load} 2870 190 0 0 0.2 0.2 {}
+T {fL starve, long l for matching; wide enough to even the edges at fL} 2870 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3200 0 0 0 {name=M33 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3220 -30 0 1 {name=l177 lab=up2}
 C {lab_pin.sym} 3180 0 0 0 {name=l178 lab=swb}
 C {lab_pin.sym} 3220 30 0 1 {name=l179 lab=hp2}
 C {lab_pin.sym} 3220 0 0 1 {name=l180 lab=vdd}
 T {small switch at the source, little charge} 3270 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 200 0 0 {name=M34 l=1u w=0.65u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 200 0 0 {name=M34 l=0.3u w=0.17u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3220 170 0 1 {name=l181 lab=hp2}
 C {lab_pin.sym} 3180 200 0 0 {name=l182 lab=vbhp}
 C {lab_pin.sym} 3220 230 0 1 {name=l183 lab=n2}
 C {lab_pin.sym} 3220 200 0 1 {name=l184 lab=vdd}
-T {fH - fL starve, drain fixed on the ring; 8% over its master} 3270 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 400 0 0 {name=M35 l=1u w=0.325u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fH - fL starve, short so its channel holds little charge; sets fH - fL} 3270 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 400 0 0 {name=M35 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 370 0 1 {name=l185 lab=n2}
 C {lab_pin.sym} 3180 400 0 0 {name=l186 lab=vbhn}
 C {lab_pin.sym} 3220 430 0 1 {name=l187 lab=hn2}
 C {lab_pin.sym} 3220 400 0 1 {name=l188 lab=vss}
-T {fH - fL starve, drain fixed on the ring; 8% over its master} 3270 390 0 0 0.2 0.2 {}
+T {fH - fL starve, short; l evens the edges at fH} 3270 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3200 600 0 0 {name=M36 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 570 0 1 {name=l189 lab=hn2}
 C {lab_pin.sym} 3180 600 0 0 {name=l190 lab=sw}
@@ -418,30 +418,30 @@ C {lab_pin.sym} 4180 0 0 0 {name=l244 lab=n2}
 C {lab_pin.sym} 4220 30 0 1 {name=l245 lab=up3}
 C {lab_pin.sym} 4220 0 0 1 {name=l246 lab=vdd}
 T {wide core on the rail, never limits} 4270 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 200 0 0 {name=M46 l=1u w=0.65u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 200 0 0 {name=M46 l=1u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4220 170 0 1 {name=l247 lab=up3}
 C {lab_pin.sym} 4180 200 0 0 {name=l248 lab=vblp}
 C {lab_pin.sym} 4220 230 0 1 {name=l249 lab=n3}
 C {lab_pin.sym} 4220 200 0 1 {name=l250 lab=vdd}
-T {fL starve, long l for matching; 8% over its master for the buffer input load} 4270 190 0 0 0.2 0.2 {}
+T {fL starve, long l for matching; wide enough to even the edges at fL} 4270 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4600 0 0 0 {name=M47 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4620 -30 0 1 {name=l251 lab=up3}
 C {lab_pin.sym} 4580 0 0 0 {name=l252 lab=swb}
 C {lab_pin.sym} 4620 30 0 1 {name=l253 lab=hp3}
 C {lab_pin.sym} 4620 0 0 1 {name=l254 lab=vdd}
 T {small switch at the source, little charge} 4670 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4600 200 0 0 {name=M48 l=1u w=0.65u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4600 200 0 0 {name=M48 l=0.3u w=0.17u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4620 170 0 1 {name=l255 lab=hp3}
 C {lab_pin.sym} 4580 200 0 0 {name=l256 lab=vbhp}
 C {lab_pin.sym} 4620 230 0 1 {name=l257 lab=n3}
 C {lab_pin.sym} 4620 200 0 1 {name=l258 lab=vdd}
-T {fH - fL starve, drain fixed on the ring; 8% over its master} 4670 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4600 400 0 0 {name=M49 l=1u w=0.325u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fH - fL starve, short so its channel holds little charge; sets fH - fL} 4670 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4600 400 0 0 {name=M49 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4620 370 0 1 {name=l259 lab=n3}
 C {lab_pin.sym} 4580 400 0 0 {name=l260 lab=vbhn}
 C {lab_pin.sym} 4620 430 0 1 {name=l261 lab=hn3}
 C {lab_pin.sym} 4620 400 0 1 {name=l262 lab=vss}
-T {fH - fL starve, drain fixed on the ring; 8% over its master} 4670 390 0 0 0.2 0.2 {}
+T {fH - fL starve, short; l evens the edges at fH} 4670 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4600 600 0 0 {name=M50 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4620 570 0 1 {name=l263 lab=hn3}
 C {lab_pin.sym} 4580 600 0 0 {name=l264 lab=sw}
@@ -538,30 +538,30 @@ C {lab_pin.sym} 5580 0 0 0 {name=l318 lab=n3}
 C {lab_pin.sym} 5620 30 0 1 {name=l319 lab=up4}
 C {lab_pin.sym} 5620 0 0 1 {name=l320 lab=vdd}
 T {wide core on the rail, never limits} 5670 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5600 200 0 0 {name=M60 l=1u w=0.65u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5600 200 0 0 {name=M60 l=1u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5620 170 0 1 {name=l321 lab=up4}
 C {lab_pin.sym} 5580 200 0 0 {name=l322 lab=vblp}
 C {lab_pin.sym} 5620 230 0 1 {name=l323 lab=n4}
 C {lab_pin.sym} 5620 200 0 1 {name=l324 lab=vdd}
-T {fL starve, long l for matching; 8% over its master for the buffer input load} 5670 190 0 0 0.2 0.2 {}
+T {fL starve, long l for matching; wide enough to even the edges at fL} 5670 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 6000 0 0 0 {name=M61 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 6020 -30 0 1 {name=l325 lab=up4}
 C {lab_pin.sym} 5980 0 0 0 {name=l326 lab=swb}
 C {lab_pin.sym} 6020 30 0 1 {name=l327 lab=hp4}
 C {lab_pin.sym} 6020 0 0 1 {name=l328 lab=vdd}
 T {small switch at the source, little charge} 6070 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6000 200 0 0 {name=M62 l=1u w=0.65u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6000 200 0 0 {name=M62 l=0.3u w=0.17u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 6020 170 0 1 {name=l329 lab=hp4}
 C {lab_pin.sym} 5980 200 0 0 {name=l330 lab=vbhp}
 C {lab_pin.sym} 6020 230 0 1 {name=l331 lab=n4}
 C {lab_pin.sym} 6020 200 0 1 {name=l332 lab=vdd}
-T {fH - fL starve, drain fixed on the ring; 8% over its master} 6070 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6000 400 0 0 {name=M63 l=1u w=0.325u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fH - fL starve, short so its channel holds little charge; sets fH - fL} 6070 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6000 400 0 0 {name=M63 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6020 370 0 1 {name=l333 lab=n4}
 C {lab_pin.sym} 5980 400 0 0 {name=l334 lab=vbhn}
 C {lab_pin.sym} 6020 430 0 1 {name=l335 lab=hn4}
 C {lab_pin.sym} 6020 400 0 1 {name=l336 lab=vss}
-T {fH - fL starve, drain fixed on the ring; 8% over its master} 6070 390 0 0 0.2 0.2 {}
+T {fH - fL starve, short; l evens the edges at fH} 6070 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6000 600 0 0 {name=M64 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6020 570 0 1 {name=l337 lab=hn4}
 C {lab_pin.sym} 5980 600 0 0 {name=l338 lab=sw}
