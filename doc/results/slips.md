@@ -9,3 +9,22 @@ Made by `signoff sim signoff/matcid.toml model --corner typical,slow_hot,slow_co
 | slow_cold | 0.565294 | 0.342247 | 0 | 0 | 0.90681 | 0 | 0.86692 | 60.3051 |
 | fast_cold | 0.769542 | 0.255439 | 1 | 1 | 0.97433 | 0 | 0.83135 | 61.2287 |
 | fast_hot | 0.694927 | 0.297476 | 0 | 0 | 0.9552 | 1 | 0.9703 | 60.7977 |
+
+## Present model
+
+The record above was made on the model before it carried the SROs' duty tables and state error. On the present
+model, with the same circuit, the model bench gives the figures below (`signoff sim signoff/matcid.toml model
+--corner CORNER --out build/scratch/base_CORNER`, one corner at a time, block parameters from the extracted core).
+
+| run | loop_gain | loop_delay_ts | lost_edges_steps | steps_with_lost_edges | widest_pfd_cycles_steps | lost_edges_returns | widest_pfd_cycles_returns | sndr_db |
+|---|---|---|---|---|---|---|---|---|
+| typical | 0.687944 | 0.286491 | 0 | 0 | 0.90535 | 0 | 0.82767 | 56.555 |
+| slow_hot | 0.545876 | 0.43289 | 9 | 9 | 0.99842 | 0 | 0.88748 | 55.7987 |
+| slow_cold | 0.568254 | 0.367443 | 3 | 2 | 0.94259 | 0 | 0.86471 | 53.2766 |
+| fast_cold | 0.771807 | 0.24563 | 0 | 0 | 0.90976 | 0 | 0.81244 | 57.576 |
+| fast_hot | 0.691827 | 0.275935 | 0 | 0 | 0.95252 | 0 | 0.8918 | 57.4389 |
+
+slow_hot and slow_cold lose edges, and fast_hot keeps every edge but its widest pulse exceeds 0.93 cycle. The slow
+corners remain short after three recorded attempts (doc/notes/slips-slow-corners.md). Their best figures are 0 lost
+edges and 0.911 cycle at slow_hot, with the SRO switched current raised by 20%, which was not kept because it raises
+g at fast_cold, and 3 lost edges and 0.943 cycle at slow_cold as drawn.
