@@ -51,10 +51,11 @@ The fH − fL n master's feed was widened from 10.2u to 12.24u with R10 shortene
 | corner | fL, MHz | fH, MHz | g | loop delay, Ts | lost edges | widest pulse | SNDR, dB | run |
 |---|---|---|---|---|---|---|---|---|
 | slow_hot | 18.54 | 58.03 | 0.624 | 0.435 | 0 | 0.911 | 55.7 | build/scratch/span_slow_hot |
+| slow_cold | 18.41 | 58.83 | 0.660 | 0.360 | 1 | 0.938 | 54.5 | build/scratch/span_slow_cold |
 
-The span rose by 15% and the mean duty at +0.9 fell with it. This run meets the row at slow_hot, but the margin is
-thin: with delay_cco_sro offset by −20 to +23 ps on a copy of its parameter file, 4 of 8 model runs lose no edge
-and the median widest pulse is 0.922. At fast_cold the model bench stopped in its duty deck, because SRO A at fL
+The span rose by 15 to 16% and the mean duty at +0.9 fell with it. The slow_hot run meets the row, but the margin
+is thin: with delay_cco_sro offset by −20 to +23 ps on a copy of its parameter file, 4 of 8 model runs lose no edge
+and the median widest pulse is 0.922. At slow_cold one edge is still lost, and 2 of 8 such runs lose none. At fast_cold the model bench stopped in its duty deck, because SRO A at fL
 ran at 18.02 MHz while SRO B ran at fH and SRO B at fL ran at 17.87 MHz while SRO A ran at fH, 0.8% apart against
 the deck's 0.5% (build/scratch/span_fast_cold). Most likely the larger switched current couples the two SROs
 through their shared bias lines, and it also lowered fL by 2 to 3%. The same span on the fast_cold parameter file

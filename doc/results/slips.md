@@ -26,5 +26,6 @@ model, with the same circuit, the model bench gives the figures below (`signoff 
 
 slow_hot and slow_cold lose edges, and fast_hot keeps every edge but its widest pulse exceeds 0.93 cycle. The slow
 corners remain short after three recorded attempts (doc/notes/slips-slow-corners.md). Their best figures are 0 lost
-edges and 0.911 cycle at slow_hot, with the SRO switched current raised by 20%, which was not kept because it raises
-g at fast_cold, and 3 lost edges and 0.943 cycle at slow_cold as drawn.
+edges and 0.911 cycle at slow_hot and 1 lost edge and 0.938 cycle at slow_cold, both with the SRO switched current
+raised by 20%. That change was not kept, because it raises g at fast_cold and the model bench's duty deck there
+finds the two SROs 0.8% apart at fL.
