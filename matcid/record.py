@@ -8,6 +8,8 @@ from pathlib import Path
 SUMMARY = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?P<at>(?: [\w.]+=[^:\s]+)*)(?P<samples> mismatch)?: (?P<rest>.*)$")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 ITEM = re.compile(r"[A-Za-z_]\w*=(?:\S+\(sigma [^\s)]+\)|\S+)|and \d+ more")
+# signoff sim ends a long list of figures with "and N more" after the last one, without a comma
+MORE = re.compile(r"(?<=\S) (and \d+ more)$")
 ERROR = re.compile(r"\berror\b", re.IGNORECASE)
 SAMPLE = re.compile(r"_sample_(\d+)$")
 
@@ -24,7 +26,8 @@ def summaries(output, bench):
         match = SUMMARY.match(line.strip())
         if match and match["bench"] == bench:
             where = (match["corner"] + match["at"]).strip() + (match["samples"] or "")
-            printed_figures = all(ITEM.fullmatch(item) for item in match["rest"].split(", "))
+            items = MORE.sub(r", \1", match["rest"]).split(", ")
+            printed_figures = all(ITEM.fullmatch(item) for item in items)
             found[where] = "" if printed_figures else match["rest"]
     return found
 

@@ -7,6 +7,8 @@ row loop_typical, met on the schematic: 0.54 % FS (at most 2) at typical step=0.
 hd3 fast_hot: ngspice: Error: timestep too small; see build/run.log
 hd3 slow_cold: hd3_dbc=-70.5, not measured: no line hd3_dbc in post.log
 logic typical: errors=0, skew_ps=16.8, p1=4.47..10.9
+model typical: loop_gain=0.68794, sndr_db=56.555, sro_b_residual_rms=0.03389 and 14 more
+model slow_hot: loop_gain=0.5, sndr_db=55.8 and more to come
 Not a sign-off. Schematic of bias; runs in build/review
 """
 
@@ -118,3 +120,9 @@ def test_table_of_chosen_columns():
 
 def test_empty_column_list_is_refused():
     assert main(["Steps", "x.md", "schematic", "loop", "out", "--columns=", "--", "true"]) == 2
+
+
+def test_a_long_list_ending_in_more_is_figures_and_a_garbled_end_is_not():
+    found = summaries(OUTPUT, "model")
+    assert found["typical"] == ""
+    assert found["slow_hot"] != ""
