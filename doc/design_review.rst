@@ -162,3 +162,86 @@ sign-off run, and ran two short block simulations. Four faults were shown, and e
        reltol.
      - make headroom and make crossed: sink, input cascode and tail cascode keep at least 59 mV above
        saturation at the five corners and at every crossing (bench headroom, schematic).
+
+Review of the model, the decimator and the drawn core
+-----------------------------------------------------
+
+Readers who had no part in the work read the model and its block benches, the decimator with its testbenches and
+flow script, and the netlists, benches and layout script, with the waveforms of a clean sign-off run. They ran the
+model, the decimator's testbenches and mutants of both, and one transistor tone run. Ten faults were shown. Rows
+still open are listed in signoff/pending under their number.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The model switched each SRO between two rates on a straight line, while a transistor tone run gave 14 dB
+       less in-band SNDR than the model. A seeded SRO state error of 0.05 state rms in the model takes SNDR to
+       56.4 dB.
+     - serious
+     - The model bench measures each SRO's frequency against duty in the loop's chain at the PFD rate, A and B
+       apart, and the state error of the transistor SROs under the model's own pulse trains, which the model
+       carries (model/README.md). The error was 0.041 and 0.043 state rms at typical and lay in the long fH − fL
+       starving devices, whose channels trade charge with the ring node while the switch is open. They are now
+       0.17u/0.3u and 0.15u/0.5u (doc/notes/sro-short-fh-starve.md). The transistor tone record is split by
+       block: the SRO on the model's trains, the DAC into free and held ring nodes (tone-dac-split.md), the pulling
+       of the pair, and the integration (tone-integration.md).
+     - bench model (sro_error_rms, sndr_db with the error and sndr_without_sro_error_db without it) at every
+       corner of the sign-off; make tone (doc/results/tone.md); make tone-integration; make dac-codes. Open while
+       the SNDR rows or the tone record miss.
+   * - M2
+     - The model-against-transistor row ran outside the sign-off to save time.
+     - serious
+     - Open.
+     - signoff/pending M2 and matcid:spec:model_agreement.
+   * - M3
+     - The loopgain, model and agreement benches share one store of block runs, and a stalled deck is
+       remembered.
+     - serious
+     - Open.
+     - signoff/pending M3.
+   * - M4
+     - The decimator testbench read every negative code as 0, and no stimulus wrapped the first integrator.
+     - serious
+     - Open.
+     - signoff/pending M4.
+   * - M5
+     - The cco bench read a frequency still settling at slow_cold.
+     - serious
+     - See the row of signoff/pending while open.
+     - signoff/pending M5.
+   * - M6
+     - The two CCOs pull each other through the shared bias lines, and no bench on the real bias looked.
+     - moderate
+     - See the row of signoff/pending while open.
+     - signoff/pending M6.
+   * - M7
+     - Current sources at 1.08 V had 7 to 31 mV of margin, and the DAC cascode was below saturation.
+     - serious
+     - Open.
+     - signoff/pending M7.
+   * - M8
+     - The loop started from .ic, and two of four mismatch samples found no operating point.
+     - moderate
+     - Open.
+     - signoff/pending M8.
+   * - M9
+     - Over 400 step instants at ±0.9 the model lost a PFD edge at three corners.
+     - moderate
+     - Three changes were tried at the slow corners, where the SRO span is 15 to 16% below typical and the loop
+       delay longest: fL raised by 15%, a faster PFD reset and the SRO switched current raised by 20%. None was
+       kept (doc/notes/slips-slow-corners.md, slip-margin-model-study.md). The shorter fH − fL starving devices
+       of M1 cut the SRO's falling switch delay from 464 to 91 ps at typical.
+     - bench model (lost_edges_steps, widest_pfd_cycles_steps) at every corner; make slips
+       (doc/results/slips.md). Open.
+   * - M10
+     - The g = 1.1 attempts and the decimator's stimulus ran on a typed-in parameter file.
+     - minor
+     - Open.
+     - signoff/pending M10.
