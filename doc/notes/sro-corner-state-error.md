@@ -79,6 +79,7 @@ Each was judged at slow_hot with bench `model` (schematic) against the cell's 0.
 | B, slow_hot | 0.027, 0.025 | 56.91, 56.61 | 0.519 | 6 | 441 ps, 267 ps |
 | C, slow_hot | 0.030, 0.026 | 57.79, 56.99 | 0.576 | 2 | 316 ps, 240 ps |
 | C, slow_cold | 0.033, 0.030 | 56.34, 55.92 | 0.538 | 0 | 429 ps, 153 ps |
+| C, typical | 0.031, 0.031 | 58.27, 55.83 | 0.752 | 0 | 263 ps, 216 ps |
 
 A evens the edges at slow_cold and halves the single-pulse spread there. At slow_cold it raises the rows by 3.4
 and 3.2 dB and loses 3 edges after the steps instead of 19, and its step delay is shorter than the cell's (253
@@ -88,8 +89,10 @@ the single-pulse spread at slow_hot by 15%, but the error under the trains staye
 slowed the switching. C lies between the cell and A. At slow_hot it switches faster under the trains than the cell
 (316 against 373 ps) and loses fewer edges, but its step delay is 16 ps longer and the rows fall by 0.14 and
 0.43 dB. At slow_cold it raises the rows by 2.7 and 2.3 dB and loses no edges, but its trains delay is 51 ps longer
-than the cell's. None of the three holds slow_hot or the cell's switching delay, so none was kept, and none was run
-at typical or the fast corners. The single-pulse spread alone does not predict the error under the trains.
+than the cell's. At typical its error under the trains is 0.031 state rms against the cell's 0.018 and 0.020, and
+sndr_g045_db falls to 55.83 dB, although its single-pulse spread there was not measured. None of the three holds
+slow_hot or the cell's switching delay, so none was kept, and none was run at the fast corners. The single-pulse
+spread alone does not predict the error under the trains.
 
 These were tried in the single-pulse deck only, at slow_hot:
 
@@ -107,6 +110,7 @@ Both rows are still missed at slow_hot and slow_cold, and sndr_gain_low at fast_
 meets them must remove the floor of the switched path at the low supply, not only even the edges. The ideal
 switches suggest the direction: a switched path with no node whose charge depends on the ring's phase when sw
 changes, and a lower series resistance. A long fH − fL nmos (A, C) is the one change found that recovers most of
-slow_cold, and it needs a faster switched path to stay within the switching delay. A and C also raise fH − fL by
-7 to 12% (static deck), so fH at fast_cold (0.419 fs in the cell) must be checked against 0.47 fs with bench `sro`. Bench `sro`
-and bench `loopgain` were not run for the changes above, because none was kept.
+slow_cold, but it needs a faster switched path to stay within the switching delay, and C raises the error at
+typical by half. A and C also raise fH − fL by 7 to 12% (static deck), so fH at fast_cold (0.419 fs in the cell)
+must be checked against 0.47 fs with bench `sro`. Bench `sro` and bench `loopgain` were not run for the changes
+above, because none was kept.
