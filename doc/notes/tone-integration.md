@@ -11,6 +11,7 @@ Each record was read by `python3 -m matcid.tone_post` and split by `python3 -m m
 |---|---|---|---|---|---|---|---|
 | L0 | 100 ps | 1e-3 | 1e-14 | 62.6 | −62.3 | −62.2 | 121889 |
 | L1 | 25 ps | 1e-3 | 1e-14 | 54.6 | −56.5 | −62.2 | 280252 |
+| L2 | 25 ps | 1e-4 | 1e-14 | 58.9 | −57.9 | −59.4 | |
 
 The model on the same input, the same block parameters (`make tone-integration` runs the tone_model bench at
 typical) and no noise gives 65.9 to 70.7 dB over eight windows of 1024 clocks by the same measure.
@@ -21,6 +22,18 @@ quantisation as well, did not move. So the transistor record depends on the inte
 the sign-off loop deck (100 ps) is not converged for an in-band figure. A code error over 64 clocks, which the loop
 rows read, is far less sensitive to it.
 
-L2 and L3 did not finish within the session that started them (about 2 h 45 min of one core each had passed), so
-where the figure settles is not known yet, and the runs must be repeated. The 2048-clock record of `make tone` runs
+The run folders of L0 and L1 are not kept. L2 was run on the same circuit
+(`signoff sim benches/loop_review.toml tone --corner typical --at clocks=1024 --at maxstep=25p --at reltol=1e-4`,
+3 h 22 min of one core on a loaded host) and split with the same tools. It moved by another 4 dB, now up, with the
+CCO path 1.4 dB lower and the SRO path 2.8 dB higher than at L1. Its HD2 and HD3 (−50.6 and −56.5 dBc by the
+record's own fit) are not resolved in 3.5 periods of the tone. The in-band figure of a 1024-clock record has not
+stopped moving between 54.6 and 62.6 dB, so the transistor loop's excess over the model is not yet shown to be the
+circuit's. L3 (chgtol 1e-16) had not finished when this was written.
+
+Two findings bear on the integration. The DAC, driven by the model's codes into the free ring nodes, gives −62.0
+dBc at the 100 ps step and −65.2 dBc at 25 ps, and below −94 dBc into held ring nodes (tone-dac-split.md), so it
+does not explain the CCO path at 25 ps. Copies of the cco bench show that at a 50 ps step each ring's phase takes an
+integration error that depends on how near the other ring's edges fall, enough to read 14.9% of pulling where a
+10 ps step reads 2.0%, and that the pair pulls through the cascode gate line vbc (11.4% at 10 ps, typical). Both
+act on the pair's phase difference, which is the CCO path of the split. The 2048-clock record of `make tone` runs
 with the sign-off deck's 100 ps step.
