@@ -46,12 +46,12 @@ xlb4 phb4 vddd phload
 .csparam tswitch={tswitch}
 .control
 save v(pha0) v(phb0) v(mid) i(vsa) i(vsb)
-tran 50p 0.8u
+tran 50p 0.9u
 let vm = v(mid)[0]
 let after = tswitch + 20n
 
 * two periods from the second rising edge with sw low, which a low fL still fits before tswitch, and four with
-* sw high
+* sw high, which 250 ns after tswitch fit down to an fH of about 0.2 fs
 foreach side a b
 let t1 = -1
 let t2 = -1
