@@ -22,31 +22,36 @@ CCO pair, which shapes DAC mismatch to first order. A sinc3 decimator by 10 turn
 The CCO pair is drawn (layout/cco_pair.tcl) and every transistor row of `signoff run signoff/matcid.toml` simulates
 its extracted netlist, with the other cells as xschem schematics with estimated wire loads, on the IHP SG13G2
 models in ngspice. The model rows run the real-number model with block parameters that the model bench simulates
-at the same corner. The figures below come from one clean-clone run of `.ci/run`, at the five corners of the
-specification unless a corner is named. Its verdict for matcid is SIGNOFF OPEN: the loop-gain 1.1 SNDR row is
-missed, and the model-against-transistor row runs outside the sign-off run (signoff/pending). Every other row is
-met. `signoff run signoff/cco_pair.toml` judges the drawn core alone and gives SIGNOFF PASS. doc/datasheet.md
-gives every row with its view and run.
+at the same corner. The figures below come from the clean-clone run of `.ci/run` at commit a1e3d3e, at the five corners of the
+specification unless a corner is named. Its verdict for matcid is SIGNOFF OPEN: the two SNDR rows are missed at
+the slow corners once the model carries the SRO state error measured on transistors, the loop-gain 1.1 row is out
+of reach, and the model-against-transistor row runs outside the sign-off run (signoff/pending, which also lists
+the open findings of the design review). Every other row is met. `signoff run signoff/cco_pair.toml` judges the
+drawn core alone and gives SIGNOFF PASS. doc/datasheet.md gives every row with its view and run.
 
 | Row | Limit | Result | View and corner |
 |---|---|---|---|
-| Mean code error after a step, typical | at most 2% FS | 0.62 / 0.86 / 0.24% FS at steps 0 / +0.9 / −0.9 | extracted core, typical |
-| Mean code error after +0.9, every corner | at most 2% FS | 0.04 to 1.21% FS | extracted core, worst at fast_hot |
+| Mean code error after a step, typical | at most 2% FS | 0.62 / 0.86 / 0.86% FS at steps 0 / +0.9 / −0.9 | extracted core, typical |
+| Mean code error after +0.9, every corner | at most 2% FS | 0.30 to 1.21% FS | extracted core, worst at fast_hot |
 | PFD cycle slips after a step | 0 | 0 in every run | extracted core, all corners |
-| Supply power | at most 0.9 mW | 0.44 to 0.46 mW | extracted core, typical |
+| Supply power | at most 0.9 mW | 0.45 to 0.47 mW | extracted core, typical |
 | CCO centre frequency | 1 to 1.6 fs | 1.186 to 1.351 fs | extracted core, slow_hot to fast_hot |
 | CCO pair mismatch | sigma at most 1% | 0.208% over 24 samples | extracted core, typical |
-| SRO low frequency | at least 0.06 fs | 0.103 to 0.118 fs | schematic, worst at fast_hot |
-| SRO high frequency | at most 0.47 fs | 0.332 to 0.385 fs | schematic, worst at fast_cold |
-| Loop gain G·H·Ts² | 0.45 to 1.1 | 0.542 (slow_hot) to 0.770 (fast_cold), 0.684 at typical | block tables, extracted core |
+| SRO low frequency | at least 0.06 fs | 0.132 to 0.159 fs | schematic, worst at fast_hot |
+| SRO high frequency | at most 0.47 fs | 0.336 to 0.419 fs | schematic, worst at fast_cold |
+| Loop gain G·H·Ts² | 0.45 to 1.1 | 0.479 (slow_cold) to 0.779 (fast_cold), 0.683 at typical | block tables, extracted core |
 | Input noise of tails and DAC at 1 MHz | at most 6 pA/rtHz | 5.07 pA/rtHz | extracted core, slow_hot |
-| SNDR at −3 dBFS in 2 MHz | at least 58 dB | 60.3 to 61.7 dB | model, worst at slow_cold |
-| SNDR with g = 0.45 | at least 58 dB | 60.0 to 61.3 dB | model |
-| SNDR with g = 1.1 | at least 58 dB | 15.7 to 21.3 dB, missed (PFD edges lost) | model |
-| Model against transistors, DC | at most 1% FS | 0.41% FS, by `make agreement` | model and extracted core, typical |
+| SNDR at −3 dBFS in 2 MHz | at least 58 dB | 53.6 (slow_cold) to 60.3 dB; missed at slow_cold and slow_hot (57.9) | model with the measured SRO state error |
+| SNDR with g = 0.45 | at least 58 dB | 53.6 (slow_cold) to 58.8 dB; missed at slow_cold, slow_hot and fast_cold | model with the measured SRO state error |
+| SNDR with g = 1.1 | at least 58 dB | 15.0 to 30.7 dB, out of reach (PFD edges lost) | model |
+| Model against transistors, DC | at most 1% FS | 0.41% FS, by `make agreement`, on an earlier circuit | model and extracted core, typical |
 | Drawn core mismatch (cco_pair configuration) | sigma at most 1% | 0.238%, 24 samples | extracted core, typical |
 | Decimator bench and reset test | 0 failures, 0 unknown outputs | 0 and 0 | RTL in Icarus, driven by the model's bits |
 | Decimator setup, hold, routing | slack at least 0, no violation | 0.423 ns, 0.158 ns, 0 | stock OpenROAD flow, slow and fast corners |
+
+The model bench measures each SRO's state error on the transistor SROs under the model's own pulse trains for the
+tone, and the model carries it. It is 0.018 and 0.020 state rms at typical and 0.035 and 0.045 at slow_cold (SRO A
+and B). Without it the model gives 59.1 (slow_cold) to 60.9 dB of SNDR, so the rows are missed by the SRO.
 
 The mean of 64 codes moves in steps of 1/64 of a code, about 0.63% FS, so the code error of a run changes by that
 much when one more or one fewer unit falls in the window (design review R8).
@@ -86,7 +91,10 @@ The review benches are make targets whose results are written to doc/results/: `
 `make review`. Longer ones are kept apart: `make steps` (the loop at eight step instants at slow_cold and four at
 typical), `make mismatch` (the loop on four fixed-seed mismatch samples), `make crossed` (the block benches at the
 crossings of the supply, temperature and passive ranges), `make agreement` (the model against the transistor loop
-at five dc inputs) and `make slips` (model slips over 400 step instants at every corner). `make layout` builds the
+at five dc inputs), `make slips` (model slips over 400 step instants at every corner), `make tone` (a −3 dBFS tone
+through the transistor loop for 2048 clocks beside the model, some four hours of one core), `make tone-integration`
+(the same tone over 1024 clocks at four integration settings) and `make dac-codes` (the DAC on the real bias and
+CCO pair under the model's codes of that tone). `make layout` builds the
 drawn core under build/layout/ and `make layout-png` redraws doc/cco_pair_layout.png from it. `make datasheet`
 draws the datasheet's plots in doc/plots/ from the model and loop runs of the last `make test`.
 

@@ -56,26 +56,26 @@ Each row of the specification is listed with the view it was judged on. "Extract
 was simulated from its extracted netlist, with every other cell as an xschem schematic with estimated wire loads.
 The model rows run the real-number model (model/matcid_model.sv) with block parameters that the model bench
 simulates at the same corner, on the same netlists. Unless another run is named, the figures come from the
-clean-clone run of `.ci/run` at commit d2ffc24 (`signoff run signoff/matcid.toml` and
+clean-clone run of `.ci/run` at commit a1e3d3e (`signoff run signoff/matcid.toml` and
 `signoff run signoff/cco_pair.toml`), at the five corners of the specification.
 
 | Row | Limit | Result | View | Run |
 |---|---|---|---|---|
-| Mean code error after steps to 0, +0.9 and −0.9 FS, typical | at most 2% FS | 0.62, 0.86 and 0.24% FS | extracted core | bench loop |
-| Mean code error after a step to +0.9 FS, every corner | at most 2% FS | 0.04 (slow_cold) to 1.21% FS (fast_hot) | extracted core | bench loop |
+| Mean code error after steps to 0, +0.9 and −0.9 FS, typical | at most 2% FS | 0.62, 0.86 and 0.86% FS | extracted core | bench loop |
+| Mean code error after a step to +0.9 FS, every corner | at most 2% FS | 0.30 (slow_hot) to 1.21% FS (fast_hot) | extracted core | bench loop |
 | PFD cycle slips after those steps | 0 | 0 in all seven runs | extracted core | bench loop |
-| Supply power, decimator excluded, typical | at most 0.9 mW | 0.444 to 0.458 mW | extracted core | bench loop |
+| Supply power, decimator excluded, typical | at most 0.9 mW | 0.454 to 0.466 mW | extracted core | bench loop |
 | CCO centre frequency | 1 to 1.6 fs | 1.186 (slow_hot) to 1.351 fs (fast_hot) | extracted core | bench cco |
 | CCO pair mismatch, sigma of 24 samples | at most 1% | 0.208% | extracted core | bench cco |
-| SRO low frequency | at least 0.06 fs | 0.103 (fast_hot) to 0.118 fs | schematic | bench sro |
-| SRO high frequency | at most 0.47 fs | 0.332 to 0.385 fs (fast_cold) | schematic | bench sro |
-| Loop gain G·H·Ts² | 0.45 to 1.1 | 0.542 (slow_hot) to 0.770 (fast_cold), 0.684 typical | extracted core, block tables | bench loopgain |
+| SRO low frequency | at least 0.06 fs | 0.132 (fast_hot) to 0.159 fs | schematic | bench sro |
+| SRO high frequency | at most 0.47 fs | 0.336 to 0.419 fs (fast_cold) | schematic | bench sro |
+| Loop gain G·H·Ts² | 0.45 to 1.1 | 0.479 (slow_cold) to 0.779 (fast_cold), 0.683 typical | extracted core, block tables | bench loopgain |
 | Input noise of tails and DAC at 1 MHz, slow_hot | at most 6 pA/rtHz | 5.07 pA/rtHz | extracted core | bench noise |
-| SNDR in 2 MHz at −3 dBFS | at least 58 dB | 60.3 (slow_cold) to 61.7 dB (typical), no lost PFD edge | model, block parameters of each corner | bench model |
-| SNDR with g = 0.45 by Kcco | at least 58 dB | 60.0 (slow_cold) to 61.3 dB | model | bench model |
-| SNDR with g = 1.1 by Kcco | at least 58 dB | 15.7 (slow_cold) to 21.3 dB, 261 to 1274 lost edges: missed | model | bench model |
-| SNDR stretch goal | at least 62 dB | 60.3 to 61.7 dB: missed | model | bench model |
-| Model against transistors, DC transfer, typical | at most 1% FS | 0.41% FS | model and extracted core | make agreement (outside the sign-off run) |
+| SNDR in 2 MHz at −3 dBFS | at least 58 dB | 53.6 (slow_cold), 57.9 (slow_hot), 59.4 to 60.3 dB at the other corners: missed | model, block parameters and SRO state error of each corner | bench model |
+| SNDR with g = 0.45 by Kcco | at least 58 dB | 53.6 (slow_cold), 57.4 (slow_hot), 57.9 (fast_cold), 58.0 and 58.8 dB: missed | model | bench model |
+| SNDR with g = 1.1 by Kcco | at least 58 dB | 15.0 (slow_hot) to 30.7 dB: out of reach | model | bench model |
+| SNDR stretch goal | at least 62 dB | 53.6 to 60.3 dB: missed | model | bench model |
+| Model against transistors, DC transfer, typical | at most 1% FS | 0.41% FS, on the SRO before its fH − fL devices were shortened | model and extracted core | make agreement (outside the sign-off run) |
 | Drawn core mismatch (configuration cco_pair) | at most 1% | 0.238%, 24 samples | extracted core | bench core |
 | Decimator bench failures | 0 | 0 (299 outputs from the model's own bits, 298 synthetic) | RTL, Icarus | bench decimator |
 | Decimator outputs unknown after reset | 0 | 0 | RTL, Icarus | bench decimator |
@@ -83,11 +83,31 @@ clean-clone run of `.ci/run` at commit d2ffc24 (`signoff run signoff/matcid.toml
 | Decimator hold slack | at least 0 | 0.158 ns | routed netlist | bench flow |
 | Decimator routing violations | 0 | 0 | routed layout | bench flow |
 
-The model bench also prints a second SNDR figure with an estimate of the ring pair's phase noise and the input
-sinks added to the input noise. It gives 58.0 (fast_hot) to 59.1 dB. It is an estimate and gates nothing.
+## SRO state error
 
-At typical the model's tone comes out at −3.08 dBFS with HD3 at −75.2 dBc (−70.5 dBc at fast_hot), and its widest
-PFD pulse is 0.84 cycle. The loop delay that the block benches measure is 0.255 (fast_cold) to 0.426 Ts
+The model bench drives the transistor SRO pair, in the loop's chain with its switch drivers, isolation buffers,
+samplers and XORs and on the shared bias lines, from the UP and DN trains that the model produces for the −3 dBFS
+tone at that corner. Each clock's state advance is compared with that of the ideal two-rate SRO on the same trains,
+and the model carries the difference as a table in the clock's duty and the ring's phase with a seeded residual
+(model/README.md). Every SNDR row includes it.
+
+| Corner | SRO A (state rms) | SRO B (state rms) | SNDR with it (dB) | SNDR without it (dB) |
+|---|---|---|---|---|
+| typical | 0.018 | 0.020 | 59.7 | 60.9 |
+| slow_hot | 0.026 | 0.028 | 57.9 | 60.9 |
+| slow_cold | 0.035 | 0.045 | 53.6 | 59.1 |
+| fast_cold | 0.020 | 0.016 | 60.3 | 59.7 |
+| fast_hot | 0.021 | 0.022 | 59.4 | 60.8 |
+
+An error of 0.02 state rms costs about 1.2 dB. At the slow corners the switched fH − fL path of the stages still
+trades charge with the ring node, so what one sw pulse adds depends on where the ring is in its cycle
+(doc/notes/sro-corner-state-error.md).
+
+The model bench also prints a second SNDR figure with an estimate of the ring pair's phase noise and the input
+sinks added to the input noise. It gives 54.4 (slow_cold) to 57.9 dB. It is an estimate and gates nothing.
+
+At typical the model's tone comes out at −3.08 dBFS with HD3 at −74.7 dBc (−67.5 dBc at slow_cold), and its
+widest PFD pulse is 0.83 cycle. The loop delay that the block benches measure is 0.223 (fast_cold) to 0.414 Ts
 (slow_hot).
 
 The mean of 64 codes moves in steps of 1/64 of a code, about 0.63% FS, so the code error of one run changes by
@@ -170,18 +190,22 @@ The drawn CCO pair (layout/cco_pair.tcl).
 
 ## Known limitations
 
-- SNDR with the loop gain at 1.1 (row sndr_gain_high) is missed at every corner. At g = 1.1 one code step moves
-  the CCO phase by 0.43 cycle a clock, and with the SRO truncation and the tone the ripple passes the PFD range of
-  0.97 cycle, so edges are lost. Three attempts with the model (doc/notes/sndr-gain-high*.md) gave 26.7 dB with
-  the SRO span at its row limits, 19.4 dB with 12 uA units and 38.6 dB with no loop delay. The model meets the row
-  only with the widest span and about 0.15 Ts of loop delay, half of the circuit's.
-- The model-against-transistor row runs as `make agreement`, outside the sign-off run. With its five transistor
-  loop runs inside, the clean-clone CI run took 30 min 26 s on 8 cores, against 22 min 9 s without them
-  (doc/notes/loop-run-time.md).
-- The stretch SNDR of 62 dB is missed by 0.3 to 1.7 dB. Tails and DAC set the in-band floor (about 5 pA/rtHz).
-- Over 400 model step instants at ±0.9 FS, one PFD edge is lost after a step at slow_hot and one at fast_cold,
-  and one on a return to zero at fast_hot; the widest pulse reaches 0.97 cycle (doc/results/slips.md). The
-  transistor loop lost no edge in any run (bench loop, and doc/results/steps.md at 16 instants).
-- Targets of the plan that are not limits: the whole-loop delay is 0.26 to 0.43 Ts against 0.3 Ts, the widest PFD
-  pulse after a step reaches 0.86 cycle against 0.8 on transistors, g spans 0.54 to 0.77 against 0.55 to 0.75,
-  and the SRO duty linearity is 1 to 2% against 0.5% (doc/design_note.md).
+- SNDR at −3 dBFS (row sndr) is missed at slow_cold (53.6 dB) and slow_hot (57.9 dB), and SNDR with g = 0.45 (row
+  sndr_gain_low) at slow_cold, slow_hot and fast_cold, because the model carries the SRO state error measured on
+  transistors (section SRO state error). Without that error the model gives 59.1 to 60.9 dB.
+- SNDR with the loop gain at 1.1 (row sndr_gain_high) is out of reach at every corner. At g = 1.1 one code step
+  moves the CCO phase by 0.43 cycle a clock, and with the SRO truncation and the tone the ripple passes the PFD range
+  of 0.97 cycle, so edges are lost. Three attempts with the model (doc/notes/sndr-gain-high*.md) gave 26.7 dB with
+  the SRO span at its row limits, 19.4 dB with 12 uA units and 38.6 dB with no loop delay.
+- The model-against-transistor row runs as `make agreement`, outside the sign-off run (doc/notes/loop-run-time.md).
+- The stretch SNDR of 62 dB is missed at every corner.
+- Over 400 model step instants at ±0.9 FS (bench model), the model loses 1 PFD edge at typical, 9 at slow_hot and
+  19 at slow_cold, with a widest pulse of 0.96 cycle. Three changes tried at the slow corners did not clear it
+  (doc/notes/slips-slow-corners.md, doc/results/slips.md). The transistor loop lost no edge in any run of the
+  sign-off, and its widest pulse after the +0.9 step is 0.91 cycle at slow_cold (bench loop).
+- A −3 dBFS tone through the transistor loop over 1024 clocks gives 54.6 to 62.6 dB of in-band SNDR depending on
+  the integration's step and tolerance (doc/notes/tone-integration.md), so the transistor loop's in-band figure is
+  not yet settled against the model's.
+- Targets of the plan that are not limits: the whole-loop delay is 0.22 to 0.41 Ts against 0.3 Ts, g spans 0.48
+  to 0.78 against 0.55 to 0.75, and the SRO duty linearity is 1 to 2% against 0.5% in the last record of `make
+  sro-linearity`, which precedes the shortened fH − fL devices (doc/design_note.md).
