@@ -193,8 +193,9 @@ still open are listed in signoff/pending under their number.
        block: the SRO on the model's trains, the DAC into free and held ring nodes (tone-dac-split.md), the pulling
        of the pair, and the integration (tone-integration.md).
      - bench model (sro_error_rms, sndr_db with the error and sndr_without_sro_error_db without it) at every
-       corner of the sign-off; make tone (doc/results/tone.md); make tone-integration; make dac-codes. Open while
-       the SNDR rows or the tone record miss.
+       corner of the sign-off; make tone-integration; make dac-codes. make tone, which writes doc/results/tone.md,
+       stopped at iref after 2000 clocks (tone-stall-iref.md). Open while the SNDR rows miss and no tone record
+       stands.
    * - M2
      - The model-against-transistor row ran outside the sign-off to save time.
      - serious
@@ -238,8 +239,8 @@ still open are listed in signoff/pending under their number.
        delay longest: fL raised by 15%, a faster PFD reset and the SRO switched current raised by 20%. None was
        kept (doc/notes/slips-slow-corners.md, slip-margin-model-study.md). The shorter fH − fL starving devices
        of M1 cut the SRO's falling switch delay from 464 to 91 ps at typical.
-     - bench model (lost_edges_steps, widest_pfd_cycles_steps) at every corner; make slips
-       (doc/results/slips.md). Open.
+     - bench model (lost_edges_steps, widest_pfd_cycles_steps) at every corner: 1, 9 and 19 lost edges at
+       typical, slow_hot and slow_cold in the sign-off run; make slips (doc/results/slips.md). Open.
    * - M10
      - The g = 1.1 attempts and the decimator's stimulus ran on a typed-in parameter file.
      - minor
