@@ -159,7 +159,7 @@ The inputs da and db are constrained with the clock-to-output delays of the tran
 ## Curves
 
 The plots are drawn by `make datasheet` (matcid/plots.py) from the model bench and the typical loop run of the
-last `make test`.
+last `make test`, here the clean-clone run at commit 88387c0, whose circuit is that of a1e3d3e.
 
 ![Output spectrum](plots/spectrum.png)
 
@@ -181,8 +181,8 @@ Frequency of CCO P and N against the current into the ring node, relative to mid
 
 ![SRO](plots/sro.png)
 
-Mean frequency of SRO A and B against the duty of a 200 MHz switch pulse train, at typical, with the
-limits of the SRO rows.
+Mean frequency of SRO A and B against the duty of their switch at the PFD's own rate, as the model bench
+measures it in the loop's chain at typical, with the limits of the SRO rows.
 
 ![Drawn core](cco_pair_layout.png)
 
