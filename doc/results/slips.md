@@ -29,3 +29,21 @@ corners remain short after three recorded attempts (doc/notes/slips-slow-corners
 edges and 0.911 cycle at slow_hot and 1 lost edge and 0.938 cycle at slow_cold, both with the SRO switched current
 raised by 20%. That change was not kept, because it raises g at fast_cold and the model bench's duty deck there
 finds the two SROs 0.8% apart at fL.
+
+## Shortened SRO stages
+
+With the SRO's fH − fL starving devices shortened (doc/notes/sro-short-fh-starve.md), the model bench of the
+clean-clone sign-off run at commit 88387c0 (`signoff run signoff/matcid.toml`, bench model, block parameters from
+the extracted core and the schematics) gives:
+
+| run | loop_gain | loop_delay_ts | lost_edges_steps | widest_pfd_cycles_steps | lost_edges_returns | widest_pfd_cycles_returns | sndr_db |
+|---|---|---|---|---|---|---|---|
+| typical | 0.683425 | 0.274404 | 1 | 0.96016 | 0 | 0.89524 | 59.7289 |
+| slow_hot | 0.533428 | 0.413531 | 9 | 0.96203 | 0 | 0.89656 | 57.9323 |
+| slow_cold | 0.478977 | 0.349418 | 19 | 0.96439 | 0 | 0.9074 | 53.6491 |
+| fast_cold | 0.779413 | 0.222682 | 0 | 0.88095 | 0 | 0.85164 | 60.289 |
+| fast_hot | 0.759421 | 0.258811 | 0 | 0.88496 | 0 | 0.83205 | 59.4486 |
+
+fast_cold and fast_hot now keep every edge with a widest pulse under 0.93 cycle. typical loses one edge, and the
+slow corners lose more than before, slow_cold with g down to 0.48. The transistor loop of the same run lost no edge
+after its seven steps, with its widest pulse at 0.906 cycle at slow_cold and at most 0.81 at the other corners.
