@@ -55,8 +55,8 @@ def table(found, fs, ftone, clocks, command):
         "lead-in, typical corner. The transistor loop runs with the drawn core extracted and the other cells as "
         "schematics, in ngspice, whose devices make no noise in a transient. The model runs on the block parameters "
         "that its bench simulates at the same corner, with the SRO state error that the bench measures on the "
-        "transistor SROs under the model's own pulse trains; the last row leaves that error out. Both records are fitted with a sine, and the residual's "
-        "Hann-windowed FFT gives the error in the 2 MHz band.",
+        "transistor SROs under the model's own pulse trains; the last row leaves that error out. Both records are "
+        "fitted with a sine, and the residual's Hann-windowed FFT gives the error in the 2 MHz band.",
         "",
         "| Record | SNDR (dB) | HD2 (dBc) | HD3 (dBc) | Tone amplitude (codes) |",
         "|---|---|---|---|---|",
